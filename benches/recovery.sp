@@ -1,0 +1,38 @@
+recovery: ladder tap after a 2 kV strike on a powered 3.3 V rail
+.include $ROOT/cells/shunt.spice
+.include $ROOT/cells/esd_clamp.spice
+
+* HBM capacitor charged from the bench, switched onto the rail at 10 us
+vcharge charge 0 2000
+rcharge charge hv 100meg
+chbm hv 0 100p
+shbm hv hbm_r fire 0 hbm_switch
+.model hbm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
+vfire fire 0 pwl(0 0 10u 0 10.001u 1)
+rhbm hbm_r hbm_l 1.5k
+lhbm hbm_l vdd 6.8u
+
+* settled rail from the supply
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+vlogic vccd 0 {vlogic}
+rtest test 0 1k
+cstatus status 0 10f
+xdut vdd 0 vccd test rst_n clk start status esd_clamp
+
+.option gmin=1e-15
+.control
+save v(vdd) v(xdut.bias) v(hv)
+* steps of at most 100 ns once the strike has passed
+tran 1n 1.2m 0 100n
+meas tran peak_v max v(vdd) from=10u to=20u
+meas tran bias_start find v(xdut.bias) at=9u
+meas tran bias_end find v(xdut.bias) at=1.01m
+meas tran rail_end find v(vdd) at=1.01m
+let bias_pct = 100 * bias_end / rail_end
+let bias_before_pct = 100 * bias_start / rail_end
+echo "bias_pct = $&bias_pct"
+echo "bias_before_pct = $&bias_before_pct"
+echo "peak_v = $&peak_v"
+.endc
+.end

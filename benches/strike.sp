@@ -1,0 +1,53 @@
+strike: 2 kV human-body-model discharge into the unpowered rail
+.include $ROOT/cells/shunt.spice
+.include $ROOT/cells/esd_clamp.spice
+
+* HBM network: 100 pF at 2 kV, 1.5 kOhm and 6.8 uH for a 10 ns edge
+chbm hv 0 100p ic=2000
+rhbm hv hbm_l 1.5k
+lhbm hbm_l pad 6.8u ic=0
+vsense pad vdd 0
+
+* unpowered chip: every other pin rests on its quiet source
+rvccd vccd 0 100
+rtest test 0 10k
+rrst rst_n 0 10k
+rclk clk 0 10k
+rstart start 0 10k
+cstatus status 0 10f
+
+xdut vdd 0 vccd test rst_n clk start status esd_clamp
+
+.control
+save v(vdd) i(vsense) v(xdut.det_n) v(xdut.gate) v(xdut.bias)
+tran 20p 3u 0 1n uic
+
+meas tran peak_v max v(vdd)
+meas tran peak_a max i(vsense)
+
+* first turn-on: rail current past 0.3 A, once the rail capacitance is charged
+let ishunt = i(vsense)
+meas tran on_ns when ishunt=0.3 rise=1
+let on_ns = on_ns * 1e9
+
+* release: strike current when det_n returns to the rail
+let det_rel = v(xdut.det_n) / (v(vdd) + 1e-3)
+meas tran release_s when det_rel=0.5 rise=1 from=50n
+meas tran release_ma find i(vsense) at=release_s
+let release_ma = release_ma * 1e3
+let release_ns = release_s * 1e9
+
+wrdata strike_det.txt det_rel
+
+let bias_ratio = v(xdut.bias) / (v(vdd) + 1e-3)
+meas tran bias_min_pct min bias_ratio from=2n to=100n
+let bias_min_pct = 100 * bias_min_pct
+
+echo "peak_v = $&peak_v"
+echo "peak_a = $&peak_a"
+echo "on_ns = $&on_ns"
+echo "release_ns = $&release_ns"
+echo "release_ma = $&release_ma"
+echo "bias_min_pct = $&bias_min_pct"
+.endc
+.end
