@@ -1,0 +1,44 @@
+Status sense trip point on slow gate and bias ramps
+
+vrail rail 0 {vdd}
+rrail rail vdd 10
+vlogic logic 0 {vlogic}
+rlogic logic vccd 10
+
+* gate ramped up and down over 20 us each way, bias at half the rail
+vgate gate_src 0 pwl(0 0 20u {vdd} 40u 0)
+rgate gate_src gate_ramp 100
+vbias bias_src 0 {vdd/2}
+rbias bias_src bias 100k
+cbias_top vdd bias 18p
+cbias_bottom bias 0 18p
+
+* gate at the rail, bias ramped from vss to half the rail and back
+vhigh gate_high 0 {vdd}
+vweak weak_src 0 pwl(0 0 20u {vdd/2} 40u 0)
+rweak weak_src bias_ramp 1k
+
+xgate vdd 0 vccd gate_ramp bias status_gate status_sense
+xbias vdd 0 vccd gate_high bias_ramp status_bias status_sense
+cload_gate status_gate 0 10f
+cload_bias status_bias 0 10f
+
+.option gmin=1e-15
+.csparam rail_v={vdd}
+.csparam logic_v={vlogic}
+
+.control
+* replica current read from the head resistor of the load, which carries all of it
+save v(status_gate) v(status_bias) v(bias_ramp) @r.xgate.xrload.rend1[i] @r.xbias.xrload.rend1[i]
+tran 10n 40u
+let logic_mid = logic_v/2
+let stack_gate = 600e3*@r.xgate.xrload.rend1[i]
+let stack_bias = 600e3*@r.xbias.xrload.rend1[i]
+let bias_pct = 100*v(bias_ramp)/rail_v
+meas tran stack_trip_ma find stack_gate when v(status_gate)=$&logic_mid rise=1
+meas tran stack_release_ma find stack_gate when v(status_gate)=$&logic_mid fall=1
+meas tran trip_bias_pct find bias_pct when v(status_bias)=$&logic_mid rise=1
+meas tran release_bias_pct find bias_pct when v(status_bias)=$&logic_mid fall=1
+meas tran bias_trip_stack_ma find stack_bias when v(status_bias)=$&logic_mid rise=1
+.endc
+.end

@@ -1,0 +1,37 @@
+* Replica-slice status sense with Schmitt trigger
+.subckt status_sense vdd vss vccd gate bias status
+
+* replica slice, a six-hundredth of the stack
+* 10 um each, same length as the stack so the current scales with width alone
+xmtop sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xmbot mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+
+* replica load, about 15 kOhm
+* 3.3 V less the 1.07 V falling threshold over 15 kOhm is 150 uA, or 90 mA of stack
+xrload vdd sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=2
+
+* Schmitt trigger on the replica drain
+* unit devices put the thresholds near 1.07 V and 2.08 V at a 3.3 V rail, steady over process
+xmp1 pstack sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmp2 conduct sense pstack vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmp3 vss conduct pstack vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmn2 conduct sense nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmn1 nstack sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmn3 vdd conduct nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* rail inverter
+* unit devices, only the output gates to drive
+xmpi idle conduct vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmni idle conduct vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* output inverter on vccd
+* thick oxide because idle swings to the rail. The PMOS is long because on a 1.6 V rail
+* with vccd at 1.98 V its gate sits only 0.38 V above its source, and L = 1 um cuts that leak twentyfold
+xmpo status idle vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmno status idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* wire loads
+* sense is local (about 30 um of met1), status runs about 100 um of met1 to the sequencer (0.1 fF/um)
+csense sense vss 3f
+cstatus status vss 10f
+.ends status_sense
