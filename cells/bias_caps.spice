@@ -1,0 +1,50 @@
+* Matched MIM pair that holds the top gate of the shunt near half the rail
+.subckt bias_caps vdd vss bias
+
+* upper half, vdd to bias
+* Eighteen 28 x 28 um units a side (28.5 pF) hold bias above 45% of the rail against the top
+* stack gate at the low-capacitance corner. Both halves put bias on the top plate, so the met3
+* plate parasitic lands on the rails and not on bias.
+xupper1 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper2 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper3 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper4 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper5 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper6 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper7 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper8 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper9 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper10 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper11 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper12 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper13 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper14 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper15 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper16 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper17 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper18 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* lower half, bias to vss
+xlower1 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower2 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower3 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower4 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower5 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower6 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower7 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower8 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower9 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower10 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower11 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower12 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower13 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower14 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower15 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower16 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower17 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xlower18 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* plate parasitic
+* The upper bottom plate (vdd, 14,100 um2) lies over the core straps, taken as 0.04 fF/um2.
+cplate vdd vss 0.56p
+.ends bias_caps
