@@ -2,8 +2,8 @@
 .subckt status_sense vdd vss vccd gate bias status
 
 * replica slice, a six-hundredth of the stack
-* 10 um each, same length as the stack so the current scales with width alone
-xmtop sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+* top 15 um and bottom 10 um, same length as the stack so the current scales with width alone
+xmtop sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58
 xmbot mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 
 * replica load, about 15 kOhm

@@ -1,0 +1,37 @@
+Detector and driver idle current
+
+* rail through 10 Ohm, powered up from 0 V in 20 us
+vrail src 0 dc {vdd} pwl(0 0 20u {vdd})
+rrail src vdd 10
+vinj injsrc 0 dc {vdd} pwl(0 0 20u {vdd})
+rinj injsrc inj_n 200k
+
+xdet vdd 0 inj_n det_n rc_detect
+xdrv vdd 0 det_n gate driver
+
+* shunt bottom device and replica slice
+xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
+xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+
+.option gmin=1e-15 abstol=1e-16
+
+.control
+save v(xdet.rc) v(det_n) v(gate) i(vrail)
+* rc decays with RC near 2.5 us at ff_hot, so the rail current is read 50 us after the ramp ends
+tran 100n 80u 0 100n uic
+meas tran itran avg i(vrail) from=70u to=80u
+meas tran rc_tran find v(xdet.rc) at=80u
+meas tran gate_tran find v(gate) at=80u
+let leak_tran_na = -itran*1e9
+echo "leak_tran_na = $&leak_tran_na"
+op
+let leak_op_na = -i(vrail)*1e9
+let rc_op = v(xdet.rc)
+let det_op = v(det_n)
+let gate_op = v(gate)
+echo "leak_op_na = $&leak_op_na"
+echo "rc_op = $&rc_op"
+echo "det_op = $&det_op"
+echo "gate_op = $&gate_op"
+.endc
+.end
