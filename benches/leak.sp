@@ -3,9 +3,10 @@ leak: idle rail current after power-up, logic supply up and absent
 .include $ROOT/cells/esd_clamp.spice
 .param logic_on = 1
 
-vsupply supply 0 pwl(0 0 20u {vdd})
+* the dc values serve the operating point, the ramps the transient
+vsupply supply 0 dc {vdd} pwl(0 0 20u {vdd})
 rsupply supply vdd 10
-vlogic logic 0 pwl(0 0 20u {logic_on * vlogic})
+vlogic logic 0 dc {logic_on * vlogic} pwl(0 0 20u {logic_on * vlogic})
 rlogic logic vccd 10
 
 * sequencer in reset holds test low; tester pins open
@@ -19,46 +20,44 @@ xstartbuf start 0 0 vccd vccd start_in sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
-.option gmin=1e-15
+.option gmin=1e-15 method=gear abstol=1e-15
 .control
-save v(vdd) i(vsupply) i(vlogic) v(xdut.bias) v(clk) v(rst_n) v(start)
+save v(vdd) i(vsupply) i(vlogic) v(xdut.bias) v(clk)
 
-* transient power-up, then long idle steps
-tran 1u 20m 0 200u
-meas tran tran_on_na find i(vsupply) at=20m
-meas tran early_on_na find i(vsupply) at=10m
-meas tran vccd_on_na find i(vlogic) at=20m
-meas tran bias_on_pct find v(xdut.bias) at=20m
-let tran_on_na = -1e9 * tran_on_na
-let early_on_na = -1e9 * early_on_na
-let vccd_on_na = -1e9 * vccd_on_na
-let bias_on_pct = 100 * bias_on_pct / v(vdd)[length(v(vdd)) - 1]
-meas tran pin_max_v max v(clk) from=10m to=20m
+* logic supply up: transient power-up with long idle steps, then the operating point.
+* The bias node settles over tens of ms, so the run is 200 ms long.
+tran 1u 200m 0 2m
+meas tran m_tran_on find i(vsupply) at=200m
+meas tran m_early_on find i(vsupply) at=100m
+meas tran m_vccd_on find i(vlogic) at=200m
+meas tran m_bias_on find v(xdut.bias) at=200m
+meas tran m_rail_on find v(vdd) at=200m
+meas tran m_pin_max max v(clk) from=100m to=200m
+let tran_on_na = -1e9 * m_tran_on
+let settle_on_pct = 100 * abs(m_tran_on - m_early_on) / abs(m_tran_on)
+let vccd_na = -1e9 * m_vccd_on
+let bias_pct = 100 * m_bias_on / m_rail_on
+echo "leak_logic_on_tran_na = $&tran_on_na"
+echo "settle_logic_on_pct = $&settle_on_pct"
+echo "vccd_na = $&vccd_na"
+echo "bias_pct = $&bias_pct"
+echo "open_pin_max_v = $&m_pin_max"
 op
 let op_on_na = -1e9 * i(vsupply)
+echo "leak_logic_on_op_na = $&op_on_na"
 
+* logic supply absent
 alterparam logic_on = 0
 reset
-tran 1u 20m 0 200u
-meas tran tran_off_na find i(vsupply) at=20m
-meas tran early_off_na find i(vsupply) at=10m
-let tran_off_na = -1e9 * tran_off_na
-let early_off_na = -1e9 * early_off_na
+tran 1u 200m 0 2m
+meas tran m_tran_off find i(vsupply) at=200m
+meas tran m_early_off find i(vsupply) at=100m
+let tran_off_na = -1e9 * m_tran_off
+let settle_off_pct = 100 * abs(m_tran_off - m_early_off) / abs(m_tran_off)
+echo "leak_logic_off_tran_na = $&tran_off_na"
+echo "settle_logic_off_pct = $&settle_off_pct"
 op
 let op_off_na = -1e9 * i(vsupply)
-
-* settled when the last 10 ms moved the current by under 10%
-let settle_on_pct = 100 * abs(tran_on_na - early_on_na) / tran_on_na
-let settle_off_pct = 100 * abs(tran_off_na - early_off_na) / tran_off_na
-
-echo "leak_logic_on_tran_na = $&tran_on_na"
-echo "leak_logic_on_op_na = $&op_on_na"
-echo "leak_logic_off_tran_na = $&tran_off_na"
 echo "leak_logic_off_op_na = $&op_off_na"
-echo "settle_logic_on_pct = $&settle_on_pct"
-echo "settle_logic_off_pct = $&settle_off_pct"
-echo "vccd_na = $&vccd_on_na"
-echo "bias_pct = $&bias_on_pct"
-echo "open_pin_max_v = $&pin_max_v"
 .endc
 .end

@@ -18,16 +18,15 @@ xdut vdd 0 vccd test rst_n clk start status esd_clamp
 .control
 save v(vdd) i(vsupply)
 tran 10n 40u 0 50n
-meas tran peak_off_neg min i(vsupply)
-let peak_off_ma = -1e3 * peak_off_neg
+meas tran m_peak_off_neg min i(vsupply)
+let peak_off_ma = -1e3 * m_peak_off_neg
+echo "peak_logic_off_ma = $&peak_off_ma"
 
 alterparam logic_on = 1
 reset
 tran 10n 40u 0 50n
-meas tran peak_on_neg min i(vsupply)
-let peak_on_ma = -1e3 * peak_on_neg
-
-echo "peak_logic_off_ma = $&peak_off_ma"
+meas tran m_peak_on_neg min i(vsupply)
+let peak_on_ma = -1e3 * m_peak_on_neg
 echo "peak_logic_on_ma = $&peak_on_ma"
 .endc
 .end

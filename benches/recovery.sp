@@ -25,14 +25,14 @@ xdut vdd 0 vccd test rst_n clk start status esd_clamp
 save v(vdd) v(xdut.bias) v(hv)
 * steps of at most 100 ns once the strike has passed
 tran 1n 1.2m 0 100n
-meas tran peak_v max v(vdd) from=10u to=20u
-meas tran bias_start find v(xdut.bias) at=9u
-meas tran bias_end find v(xdut.bias) at=1.01m
-meas tran rail_end find v(vdd) at=1.01m
-let bias_pct = 100 * bias_end / rail_end
-let bias_before_pct = 100 * bias_start / rail_end
+meas tran m_peak_v max v(vdd) from=10u to=20u
+meas tran m_bias_start find v(xdut.bias) at=9u
+meas tran m_bias_end find v(xdut.bias) at=1.01m
+meas tran m_rail_end find v(vdd) at=1.01m
+let bias_pct = 100 * m_bias_end / m_rail_end
+let bias_before_pct = 100 * m_bias_start / m_rail_end
 echo "bias_pct = $&bias_pct"
 echo "bias_before_pct = $&bias_before_pct"
-echo "peak_v = $&peak_v"
+echo "peak_v = $&m_peak_v"
 .endc
 .end

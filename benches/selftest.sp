@@ -41,24 +41,24 @@ tran 10n 45u 0 20n
 
 let logic_v = v(logic)[0]
 let half = logic_v / 2
-meas tran test_up when v(test)=half rise=1
-meas tran test_down when v(test)=half fall=1
+meas tran m_test_up when v(test)=half rise=1
+meas tran m_test_down when v(test)=half fall=1
 * status may never move when the clamp is broken: keep a marker for that case
-let status_up = -1
-let status_down = -1
-meas tran status_up when v(status)=half rise=1
-meas tran status_down when v(status)=half fall=1
-let hold_from = test_up + 1u
-meas tran shunt_avg avg i(vsupply) from=hold_from to=test_down
-let shunt_ma = -1e3 * shunt_avg
-meas tran peak_neg min i(vsupply)
-let peak_ma = -1e3 * peak_neg
+let m_status_up = -1
+let m_status_down = -1
+meas tran m_status_up when v(status)=half rise=1
+meas tran m_status_down when v(status)=half fall=1
+let hold_from = m_test_up + 1u
+meas tran m_shunt_avg avg i(vsupply) from=hold_from to=m_test_down
+let shunt_ma = -1e3 * m_shunt_avg
+meas tran m_peak_neg min i(vsupply)
+let peak_ma = -1e3 * m_peak_neg
 
-meas tran done_v find v(done) at=44u
-meas tran pass_v find v(pass) at=44u
+meas tran m_done_v find v(done) at=44u
+meas tran m_pass_v find v(pass) at=44u
 let pass = 0
-if done_v > half
-  if pass_v > half
+if m_done_v > half
+  if m_pass_v > half
     let pass = 1
   end
 end
@@ -69,12 +69,12 @@ wrdata selftest_status.txt status_share
 echo "shunt_ma = $&shunt_ma"
 echo "pass = $&pass"
 echo "peak_ma = $&peak_ma"
-if status_up > 0
-  let status_rise_us = 1e6 * (status_up - test_up)
+if m_status_up > 0
+  let status_rise_us = 1e6 * (m_status_up - m_test_up)
   echo "status_rise_us = $&status_rise_us"
 end
-if status_down > 0
-  let status_fall_us = 1e6 * (status_down - test_down)
+if m_status_down > 0
+  let status_fall_us = 1e6 * (m_status_down - m_test_down)
   echo "status_fall_us = $&status_fall_us"
 end
 .endc

@@ -13,13 +13,13 @@ xdut vdd 0 vccd test rst_n clk start status esd_clamp
 .control
 save v(vdd) v(xdut.bias) i(vsupply)
 tran 20n 120u 0 200n
-meas tran bias_v find v(xdut.bias) at=120u
-meas tran rail_v find v(vdd) at=120u
-let bias_pct = 100 * bias_v / rail_v
-meas tran bias_min min v(xdut.bias) from=20u to=120u
-meas tran bias_max max v(xdut.bias) from=20u to=120u
-let bias_min_pct = 100 * bias_min / rail_v
-let bias_max_pct = 100 * bias_max / rail_v
+meas tran m_bias_v find v(xdut.bias) at=120u
+meas tran m_rail_v find v(vdd) at=120u
+let bias_pct = 100 * m_bias_v / m_rail_v
+meas tran m_bias_min min v(xdut.bias) from=20u to=120u
+meas tran m_bias_max max v(xdut.bias) from=20u to=120u
+let bias_min_pct = 100 * m_bias_min / m_rail_v
+let bias_max_pct = 100 * m_bias_max / m_rail_v
 echo "bias_pct = $&bias_pct"
 echo "bias_min_pct = $&bias_min_pct"
 echo "bias_max_pct = $&bias_max_pct"

@@ -19,35 +19,35 @@ cstatus status 0 10f
 xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 .control
-save v(vdd) i(vsense) v(xdut.det_n) v(xdut.gate) v(xdut.bias)
+save v(vdd) i(vsense) v(xdut.det_n) v(xdut.gate) v(xdut.bias) @m.xdut.xshunt.xcore.xbottom.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 20p 3u 0 1n uic
 
-meas tran peak_v max v(vdd)
-meas tran peak_a max i(vsense)
+meas tran m_peak_v max v(vdd)
+meas tran m_peak_a max i(vsense)
 
-* first turn-on: rail current past 0.3 A, once the rail capacitance is charged
-let ishunt = i(vsense)
-meas tran on_ns when ishunt=0.3 rise=1
-let on_ns = on_ns * 1e9
+* first turn-on: the bottom device itself carries 0.3 A (a schematic probe)
+let ishunt = @m.xdut.xshunt.xcore.xbottom.msky130_fd_pr__nfet_g5v0d10v5[id]
+meas tran m_on_ns when ishunt=0.3 rise=1
+let m_on_ns = m_on_ns * 1e9
 
 * release: strike current when det_n returns to the rail
 let det_rel = v(xdut.det_n) / (v(vdd) + 1e-3)
-meas tran release_s when det_rel=0.5 rise=1 from=50n
-meas tran release_ma find i(vsense) at=release_s
-let release_ma = release_ma * 1e3
-let release_ns = release_s * 1e9
+meas tran m_release_s when det_rel=0.5 rise=1 from=50n
+meas tran m_release_ma find i(vsense) at=m_release_s
+let m_release_ma = m_release_ma * 1e3
+let release_ns = m_release_s * 1e9
 
 wrdata strike_det.txt det_rel
 
 let bias_ratio = v(xdut.bias) / (v(vdd) + 1e-3)
-meas tran bias_min_pct min bias_ratio from=2n to=100n
-let bias_min_pct = 100 * bias_min_pct
+meas tran m_bias_min_pct min bias_ratio from=2n to=100n
+let m_bias_min_pct = 100 * m_bias_min_pct
 
-echo "peak_v = $&peak_v"
-echo "peak_a = $&peak_a"
-echo "on_ns = $&on_ns"
+echo "peak_v = $&m_peak_v"
+echo "peak_a = $&m_peak_a"
+echo "on_ns = $&m_on_ns"
 echo "release_ns = $&release_ns"
-echo "release_ma = $&release_ma"
-echo "bias_min_pct = $&bias_min_pct"
+echo "release_ma = $&m_release_ma"
+echo "bias_min_pct = $&m_bias_min_pct"
 .endc
 .end

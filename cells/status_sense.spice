@@ -7,8 +7,9 @@ xmtop sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=4.35 as
 xmbot mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 
 * replica load, about 15 kOhm
-* 3.3 V less the 1.07 V falling threshold over 15 kOhm is 150 uA, or 90 mA of stack
-xrload vdd sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=2
+* 3.3 V less the 1.07 V falling threshold over 15 kOhm is 150 uA, or 90 mA of stack.
+* Drawn wide and long because a 2 um body gave a false operating point of tens of volts.
+xrload vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
 
 * Schmitt trigger on the replica drain
 * unit devices put the thresholds near 1.07 V and 2.08 V at a 3.3 V rail, steady over process
