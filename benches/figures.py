@@ -79,12 +79,16 @@ def main(argv):
         _, _, data, name, low, high = argv
         values = read_samples(os.path.join(folder, data))
         print(f"{name} = {count_edges(values, float(low), float(high))}")
-    elif len(argv) >= 4 and argv[1] == "largest":
-        name, sources = argv[2], argv[3:]
+    elif len(argv) >= 3 and argv[1] == "largest":
+        groups = [group.partition("=") for group in argv[2:]]
+        if any(not name or not sources for name, _, sources in groups):
+            raise FigureError("largest takes NAME=FIGURE,FIGURE,...")
         figures = read_figures(os.path.join(folder, "run.log"))
-        print(f"{name} = {largest(figures, sources):.6g}")
+        results = [(name, largest(figures, sources.split(","))) for name, _, sources in groups]
+        for name, value in results:
+            print(f"{name} = {value:.6g}")
     else:
-        raise FigureError("usage: figures.py edges FILE NAME LOW HIGH | largest NAME FIGURE...")
+        raise FigureError("usage: figures.py edges FILE NAME LOW HIGH | largest NAME=FIGURE,... ...")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,11 @@ rlogic logic vccd 10
 rtest test 0 1k
 cstatus status 0 10f
 
+* pad leakage into the open tester pins; gmin alone would hold a floating pin at 0 V
+ileak_clk 0 clk 10n
+ileak_rst 0 rst_n 10n
+ileak_start 0 start 10n
+
 * first gates of the sequencer on the open tester pins
 xclkbuf clk 0 0 vccd vccd clk_in sky130_fd_sc_hd__clkbuf_1
 xrstbuf rst_n 0 0 vccd vccd rst_in sky130_fd_sc_hd__buf_1
@@ -22,7 +27,7 @@ xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 .option gmin=1e-15 method=gear abstol=1e-15
 .control
-save v(vdd) i(vsupply) i(vlogic) v(xdut.bias) v(clk)
+save v(vdd) i(vsupply) i(vlogic) v(xdut.bias) v(clk) v(rst_n) v(start)
 
 * logic supply up: transient power-up with long idle steps, then the operating point.
 * The bias node settles over tens of ms, so the run is 200 ms long.
@@ -32,7 +37,9 @@ meas tran m_early_on find i(vsupply) at=100m
 meas tran m_vccd_on find i(vlogic) at=200m
 meas tran m_bias_on find v(xdut.bias) at=200m
 meas tran m_rail_on find v(vdd) at=200m
-meas tran m_pin_max max v(clk) from=100m to=200m
+meas tran m_clk_max max v(clk) from=100m to=200m
+meas tran m_rst_max max v(rst_n) from=100m to=200m
+meas tran m_start_max max v(start) from=100m to=200m
 let tran_on_na = -1e9 * m_tran_on
 let settle_on_pct = 100 * abs(m_tran_on - m_early_on) / abs(m_tran_on)
 let vccd_na = -1e9 * m_vccd_on
@@ -41,7 +48,9 @@ echo "leak_logic_on_tran_na = $&tran_on_na"
 echo "settle_logic_on_pct = $&settle_on_pct"
 echo "vccd_na = $&vccd_na"
 echo "bias_pct = $&bias_pct"
-echo "open_pin_max_v = $&m_pin_max"
+echo "open_clk_v = $&m_clk_max"
+echo "open_rst_v = $&m_rst_max"
+echo "open_start_v = $&m_start_max"
 op
 let op_on_na = -1e9 * i(vsupply)
 echo "leak_logic_on_op_na = $&op_on_na"

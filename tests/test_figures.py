@@ -65,29 +65,42 @@ class Largest(unittest.TestCase):
     def test_picks_larger_in_both_orders(self):
         with tempfile.TemporaryDirectory() as folder:
             self.log(folder, ["a_na = 2.5", "b_na = 0.75"])
-            first = run(folder, "largest", "leak_na", "a_na", "b_na")
-            second = run(folder, "largest", "leak_na", "b_na", "a_na")
+            first = run(folder, "largest", "leak_na=a_na,b_na")
+            second = run(folder, "largest", "leak_na=b_na,a_na")
             self.log(folder, ["a_na = 0.75", "b_na = 2.5"])
-            swapped = run(folder, "largest", "leak_na", "a_na", "b_na")
+            swapped = run(folder, "largest", "leak_na=a_na,b_na")
         for result in (first, second, swapped):
             self.assertEqual(result.stdout.strip(), "leak_na = 2.5")
 
     def test_scale_is_kept(self):
         with tempfile.TemporaryDirectory() as folder:
             self.log(folder, ["a_na = 1.5e-3", "b_na = 3e-4"])
-            result = run(folder, "largest", "leak_na", "a_na", "b_na")
+            result = run(folder, "largest", "leak_na=a_na,b_na")
         self.assertEqual(result.stdout.strip(), "leak_na = 0.0015")
 
     def test_missing_figure_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.log(folder, ["a_na = 1", "b_na = nan_text"])
-            result = run(folder, "largest", "leak_na", "a_na", "b_na")
+            result = run(folder, "largest", "leak_na=a_na,b_na")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_two_groups(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, ["a_na = 2", "b_na = 3", "p_v = 0.02", "q_v = 0.01"])
+            result = run(folder, "largest", "leak_na=a_na,b_na", "pin_v=q_v,p_v")
+        self.assertEqual(result.stdout.split("\n")[:2], ["leak_na = 3", "pin_v = 0.02"])
+
+    def test_group_without_figures_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, ["a_na = 2"])
+            result = run(folder, "largest", "leak_na=")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
 
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            result = run(folder, "largest", "leak_na", "a_na")
+            result = run(folder, "largest", "leak_na=a_na")
         self.assertNotEqual(result.returncode, 0)
 
 
