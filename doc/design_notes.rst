@@ -1,0 +1,107 @@
+Design failures and their fixes
+===============================
+
+Each entry is a failure met while bringing up the first cut, with what caused
+it and what fixed it. Figures are schematic figures from ``signoff sim`` runs
+of the block or whole-clamp benches named in each entry.
+
+Ladder tap at 0% from the p-well diodes
+---------------------------------------
+
+The bias bench put ``bias`` at about 0% of the rail, with the first ladder
+rung carrying 1.4 uA while the rung below it carried 27 nA. The ladder alone
+tapped correctly (3.2 pA, exact sixths of the rail). The cause is the kit's
+p-well to deep n-well diode, whose series resistance of 900e-12 Ohm is divided
+by the instance area, so a real area of 16 um2 gives about 6e-11 Ohm. At that
+conductance, double-precision round-off in the node voltages is already
+microamps, and any high-impedance node that carries the diode is lost. KLU,
+gmin stepping and nodesets gave the same wrong point. We keep the diodes with
+a token area of 1e-9 um2 and put the well bottom into the perimeter at equal
+zero-bias capacitance. The leakage left out is under a femtoamp per well at
+27 C. The substrate to deep n-well diode keeps its real area, because both of
+its pins are stiff nodes.
+
+False operating point of the replica load
+-----------------------------------------
+
+The first selftest run took over 12 minutes. Its operating point showed the
+replica load of status_sense at +17.7 V and -20.7 V inside a 3.3 V rail. The
+load was a res_xhigh_po only 2 um long, so its voltage coefficient saw a steep
+field and the model had more than one solution. The load is now drawn 2 um
+wide and 14.5 um long for the same 15 kOhm, and the whole run takes under half
+a minute. The replica still trips at 89.5 mA of equivalent stack current at tt
+(status_sense_trip bench).
+
+Stack too weak at 6,000 um
+--------------------------
+
+With both stack devices at 6,000 um the rail reached 6.33 V at 1.33 A at ss,
+85 C (shunt_on bench), against a 6.0 V budget. Widening only the top device to
+9,000 um gave 5.63 V, for 0.015 nA more idle current at tt, because the bottom
+device alone sets the rest current. The replica's top device grew to 15 um to
+keep a six-hundredth of the stack.
+
+Hold capacitors too small
+-------------------------
+
+With the wider top device, 18 pF and then 23.8 pF a side let its gate pull
+``bias`` to 44.9% of the rail at ss_cold, where the capacitors are low. At
+28.5 pF a side the lowest share during a strike is 45.4% (strike bench,
+ss_cold).
+
+Driver coupling against the power-up ramp
+-----------------------------------------
+
+A first driver used coupling capacitors on its inner nodes and a strong
+detector pull-down, which cut the lag of ``gate`` behind a 5 V/ns edge to
+0.2 V. The same capacitors act on a slow ramp, and at a low rail the devices
+that are on at rest cannot charge them, so ``gate`` followed the ramp to
+1.0 to 1.4 V and the stack drew up to 2 mA at ff_hot. The capacitors were
+removed and the detector pull-down made weak (0.42/1 um), while the devices
+that are on at rest were made strong, which costs no leakage. The unpowered
+strike shows no peak penalty for this (4.94 V at tt).
+
+Pull-down length out of the model bins
+--------------------------------------
+
+A 40 um long pull-down for the tester pins found no nfet_g5v0d10v5 model,
+whose bins end at 20.2 um. At 20 um it draws 1.2 uA from a driven pin at
+ff_hot and holds an open pin at 4.3 mV against 10 nA (leak bench).
+
+Logic-supply leakage on a low rail
+----------------------------------
+
+On a 1.6 V rail with ``vccd`` at 1.98 V, the output PMOS of status_sense sits
+with its gate only 0.38 V above its source and leaked 1.9 nA from ``vccd`` at
+w = 2, l = 0.5 um. At w = 1, l = 1 um it leaks 0.089 nA, and the status delay
+grew from about 3.5 to 6 ns.
+
+Leak transient that never settled
+---------------------------------
+
+At tt the leak bench's transient read 0.72 nA after 200 ms with the logic
+supply up and -0.63 nA with it off, against 2.19 nA from the operating point.
+A negative idle current from a stiff rail is trapezoidal ringing on the large
+hold capacitors at 2 ms steps, within the default current tolerance of 1 pA.
+With Gear integration and abstol at 1e-15 A the transient settles to 0.09%
+and agrees with the operating point to 0.01%. The same bench first read
+6e-20 A from its ``.op``, because the PWL supply is 0 V at the operating
+point. The supplies now carry a DC value equal to their final level.
+
+Open items
+----------
+
+The following are budget misses of the review that no row catches yet. They
+stay on the pending list with their figures.
+
+- After a strike, ``det_n`` can fire again once it lets go (up to 11 edges at
+  ss_cold, 85 C). The HBM capacitor still stands a few volts above the rail at
+  release, so the rail charges back up and the detector capacitor lifts ``rc``
+  again. The peaks after release stay far below the first one.
+- In test mode the release step of the rail (0.36 A through the tester's
+  0.5 Ohm) lifts ``rc`` back over the detector threshold, so ``status`` gives
+  6 edges instead of 2. The sequencer still reads a clean fall.
+- A strike on a powered 3.3 V rail (recovery bench) peaks at 8.47 V at tt,
+  because ``det_n`` must then fall from the rail through the weak detector
+  pull-down. A detector with hysteresis would allow a strong pull-down with
+  the same ramp margin.
