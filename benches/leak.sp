@@ -18,7 +18,7 @@ ileak_clk 0 clk 10n
 ileak_rst 0 rst_n 10n
 ileak_start 0 start 10n
 
-* first gates of the sequencer on the open tester pins
+* kit input gates stand in for the first cells of the sequencer on the open pins
 xclkbuf clk 0 0 vccd vccd clk_in sky130_fd_sc_hd__clkbuf_1
 xrstbuf rst_n 0 0 vccd vccd rst_in sky130_fd_sc_hd__buf_1
 xstartbuf start 0 0 vccd vccd start_in sky130_fd_sc_hd__buf_1
