@@ -101,7 +101,22 @@ stay on the pending list with their figures.
 - In test mode the release step of the rail (0.36 A through the tester's
   0.5 Ohm) lifts ``rc`` back over the detector threshold, so ``status`` gives
   6 edges instead of 2. The sequencer still reads a clean fall.
-- A strike on a powered 3.3 V rail (recovery bench) peaks at 8.47 V at tt,
-  because ``det_n`` must then fall from the rail through the weak detector
-  pull-down. A detector with hysteresis would allow a strong pull-down with
-  the same ramp margin.
+- A strike on a powered 3.3 V rail (recovery bench) peaks at 8.47 V at tt.
+  The first edge is not the problem. The detector capacitor sits charged to
+  the rail, so when the clamp pulls the rail back to 3.3 V, ``rc`` falls to 0
+  and the detector lets go with about 0.5 A still flowing. The peak is the
+  re-fire about 95 ns later.
+
+A six-transistor Schmitt trigger in place of the detector inverter was tried
+on a scratch copy of rc_detect, through the whole-clamp benches at every
+corner. With a weak feedback on its pull-up side and two 100 fF MIMs on its
+inner nodes, it gave one ``det_n`` edge everywhere but ss_cold at 85 C (3),
+a ramp peak of 0.014 mA at ff_hot, and a powered-rail peak of 7.11 V. But
+``status`` then toggled 26 times at the test-mode release, against 6 with the
+inverter, so it was not adopted. A strong pull-up feedback removed the test
+chatter (2 edges) but held ``det_n`` low up to about 1.2 V on the power-up
+ramp (4.9 mA at ff_hot) and did not release within 3 us at ff_hot, -20 C.
+Because the powered-rail peak comes from ``rc`` collapsing with the rail, a
+threshold on ``rc`` cannot cure it, with or without hysteresis. That fix needs
+a hold with its own time constant, such as a second RC or a latch on the
+driver.
