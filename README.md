@@ -23,7 +23,26 @@ A low-leakage supply-pad ESD power clamp for a SKY130 wearable patch. It holds a
 
 Figures from `signoff run signoff/esd_clamp.toml` (the run that `make test` makes), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| leak_typ: rail current, 3.3 V, 27 C, typical | at most 5 nA | 2.19 nA | tt | schematic |
+| leak_hot: rail current, 3.6 V, 85 C, fast | at most 500 nA | 162 nA | ff_hot | schematic |
+| strike_peak: peak rail, 2 kV HBM, unpowered rail | at most 7.0 V | 5.30 V | ss_cold, 85 C | schematic |
+| function_typ: the same at typical | at most 7.0 V | 4.94 V | tt | schematic |
+| ramp_current: peak shunt current, 0 to 3.6 V in 20 us | at most 2 mA | 0.30 mA | ff_hot, 85 C | schematic |
+| bias_window: bias node, 2.5 to 3.6 V, 0 to 85 C, 30 mismatch samples | 40 to 60% | 49.27 to 50.75% (3 sigma) | ss_cold, 85 C, 2.5 V | schematic |
+| bias_startup: bias node 100 us after power-up | 40 to 60% | 47.9% | ss_cold, -20 C | schematic |
+| test_current: shunt current in test mode, 3.3 V, slow, -20 C | at least 20 mA | 357 mA | ss_cold, 3.3 V | schematic |
+| test_pass: sequencer reports pass | 1 | 1 | ss_cold, 3.3 V | schematic, RTL in d_cosim |
+| model_agreement: model against transistors, strike peak | within 0.3 V | no bench yet | | |
+| seq_bench, seq_reset: sequencer testbench and reset test | 0 | no bench yet | | |
+| seq_setup_slack, seq_hold_slack, seq_route: sequencer flow | 0 or more, 0 | no bench yet | | |
+| gidl_ratio (stretch): leakage below one plain shunt | at least 5 | 1.74 | tt, 3.6 V, 85 C | schematic |
+| bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 49.99% | tt, 3.3 V | schematic |
+| standby_logic_current (own): `vccd` current, tester pins open | at most 5 nA | 0.22 nA | ff_hot | schematic |
+| standby_open_pins (own): open pin with 10 nA of pad leakage | at most 0.1 V | 5.8 mV | ss_cold | schematic |
+
+The run is the one CI made for this landing with `make test` on 8 cores, 33 s in all. The gidl_ratio lands near the 2.5 that the kit models allow, because their idle current is subthreshold conduction and not GIDL. The last two rows belong to this project and guard the standby case of the open tester pins.
 
 The rows without a figure have no bench yet. They, the missed stretch row and the review budgets that are still missed are listed in `signoff/pending` with their reasons. CI prints that list.
 
