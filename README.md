@@ -42,7 +42,7 @@ Figures from `signoff run signoff/esd_clamp.toml` (the run that `make test` make
 | standby_logic_current (own): `vccd` current, tester pins open | at most 5 nA | 0.22 nA | ff_hot | schematic |
 | standby_open_pins (own): open pin with 10 nA of pad leakage | at most 0.1 V | 5.8 mV | ss_cold | schematic |
 
-The run is the one CI made for this landing with `make test` on 8 cores, 33 s in all. The gidl_ratio lands near the 2.5 that the kit models allow, because their idle current is subthreshold conduction and not GIDL. The last two rows belong to this project and guard the standby case of the open tester pins.
+The figures come from one run of `.ci/run` on a clean clone of this checkout, 8 cores, 33 s in all. The gidl_ratio lands near the 2.5 that the kit models allow, because their idle current is subthreshold conduction and not GIDL. The last two rows belong to this project and guard the standby case of the open tester pins.
 
 The rows without a figure have no bench yet. They, the missed stretch row and the review budgets that are still missed are listed in `signoff/pending` with their reasons. CI prints that list.
 
