@@ -16,8 +16,8 @@ $(COSIM): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # strike at the typical corner
-sim: rtl
-	signoff sim $(CONFIG) strike --corner $(CORNER)
+sim: BENCH = strike
+sim: bench
 
 # one bench at one corner: make bench BENCH=leak CORNER=ff_hot
 bench: rtl
