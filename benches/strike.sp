@@ -19,14 +19,14 @@ cstatus status 0 10f
 xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 .control
-save v(vdd) i(vsense) v(xdut.det_n) v(xdut.gate) v(xdut.bias) @m.xdut.xshunt.xcore.xbottom.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vdd) i(vsense) v(xdut.det_n) v(xdut.gate) v(xdut.bias) i(v.xdut.xshunt.vcore)
 tran 20p 3u 0 1n uic
 
 meas tran m_peak_v max v(vdd)
 meas tran m_peak_a max i(vsense)
 
-* first turn-on: the bottom device itself carries 0.3 A (a schematic probe)
-let ishunt = @m.xdut.xshunt.xcore.xbottom.msky130_fd_pr__nfet_g5v0d10v5[id]
+* first turn-on: the core's ground pin carries 0.3 A
+let ishunt = i(v.xdut.xshunt.vcore)
 meas tran m_on_ns when ishunt=0.3 rise=1
 let m_on_ns = m_on_ns * 1e9
 

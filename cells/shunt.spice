@@ -1,5 +1,7 @@
 * shunt: GIDL-reduction stack with its bias ladder and hold capacitors
 .subckt shunt vdd vss gate bias
-xcore vdd vss gate bias shunt_core
+* shunt current for the turn-on figure, since extraction drops device probes
+vcore core_vss vss 0
+xcore vdd core_vss gate bias shunt_core
 xcaps vdd vss bias bias_caps
 .ends shunt

@@ -5,8 +5,9 @@
 * The top device sees only about 45% of the rail on its gate during a strike, so it is the wider one.
 * Its width costs almost no rest current, which the bottom width sets.
 xtop vdd bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=9000 l=0.5 nf=450 ad=2610 as=2610 pd=9261 ps=9261
-* bottom, as narrow as the 1.33 A strike peak allows
-xbottom mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
+* bottom sets the idle current, so it is long: L = 0.8 halves the tt and ff_hot stack current
+* against L = 0.5 for 0.35 V more at 1.33 A (5.97 V static at ss, 85 C)
+xbottom mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.8 nf=300 ad=1740 as=1740 pd=6174 ps=6174
 
 * bias ladder
 * Each rung sits in its own p-well tied to its source, so every rung takes a sixth of the rail.
