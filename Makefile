@@ -1,13 +1,14 @@
 CONFIG := signoff/esd_clamp.toml
+CORE_CONFIG := signoff/shunt_core.toml
 CORNER ?= tt
 PYTHON ?= python3
 
 RTL := rtl/clamp_selftest.sv
 COSIM := build/rtl/clamp_selftest.vvp
 
-.PHONY: all rtl sim unit test bench clean
+.PHONY: all rtl sim unit test bench layout crossings clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(COSIM)
 
@@ -20,16 +21,31 @@ sim: BENCH = strike
 sim: bench
 
 # one bench at one corner: make bench BENCH=leak CORNER=ff_hot
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# drawn shunt core: build/gds/shunt_core.gds and doc/shunt_core_layout.png
+layout:
+	$${PYTHON_EXE:-python3} layout/shunt_core.py
 
 unit:
 	$(PYTHON) tests/test_figures.py
 
-test: rtl unit
-	status=0; signoff run $(CONFIG) || status=$$?; \
+# both configurations run whole, even when the first fails
+test: rtl unit layout
+	status=0; \
+	signoff run $(CORE_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# corner crossings, outside CI; the table in doc/corner_crossings.rst comes from this run
+CROSSINGS := ss_hot,ff_cold,ff_hot_low_rail,ss_cold_high_rc,ff_hot_low_rc,tt_low_rc,tt_high_rc
+CROSSING_BENCHES := rc_detect rc_detect_ramp driver_strike shunt_bias bias_caps_strike \
+	level_shift level_shift_pulldown status_sense status_sense_dead_rail
+crossings: rtl layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
-gidl: clamp idle current against one plain shunt of the bottom device width
+gidl: clamp idle current against one plain shunt the size of the bottom device
 .include $ROOT/cells/shunt.spice
 .include $ROOT/cells/esd_clamp.spice
 
-* keep equal to the bottom device of shunt_core
+* keep equal to the bottom device of shunt_core, junctions as drawn
 .param shunt_width = 6000
-.param shunt_fingers = 300
+.param shunt_length = 0.8
+.param shunt_fingers = 240
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
@@ -15,9 +16,8 @@ xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 vsingle single_supply 0 {vdd}
 rsingle single_supply single 10
-xsingle single 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={shunt_width} l=0.5 nf={shunt_fingers}
-+ ad={0.29 * shunt_width} as={0.29 * shunt_width}
-+ pd={shunt_width + 0.58 * shunt_fingers} ps={shunt_width + 0.58 * shunt_fingers}
+xsingle single 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={shunt_width} l={shunt_length} nf={shunt_fingers}
++ ad=870 as=877.25 pd=6069.6 ps=6120.18
 
 .option gmin=1e-15
 .control

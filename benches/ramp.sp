@@ -16,17 +16,21 @@ cstatus status 0 10f
 xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 .control
-save v(vdd) i(vsupply)
+save v(vdd) i(vsupply) v(xdut.xdetect.rc)
 tran 10n 40u 0 50n
 meas tran m_peak_off_neg min i(vsupply)
+meas tran m_rc_off max v(xdut.xdetect.rc)
 let peak_off_ma = -1e3 * m_peak_off_neg
 echo "peak_logic_off_ma = $&peak_off_ma"
+echo "rc_logic_off_v = $&m_rc_off"
 
 alterparam logic_on = 1
 reset
 tran 10n 40u 0 50n
 meas tran m_peak_on_neg min i(vsupply)
+meas tran m_rc_on max v(xdut.xdetect.rc)
 let peak_on_ma = -1e3 * m_peak_on_neg
 echo "peak_logic_on_ma = $&peak_on_ma"
+echo "rc_logic_on_v = $&m_rc_on"
 .endc
 .end

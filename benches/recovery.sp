@@ -2,10 +2,10 @@ recovery: ladder tap after a 2 kV strike on a powered 3.3 V rail
 .include $ROOT/cells/shunt.spice
 .include $ROOT/cells/esd_clamp.spice
 
-* HBM capacitor charged from the bench, switched onto the rail at 10 us
-vcharge charge 0 2000
-rcharge charge hv 100meg
+* HBM capacitor charged by .ic behind the open switch, which closes onto the rail at 10 us.
+* Only the open switch's 2 nA reaches the rail before the strike.
 chbm hv 0 100p
+.ic v(hv)=2000
 shbm hv hbm_r fire 0 hbm_switch
 .model hbm_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 vfire fire 0 pwl(0 0 10u 0 10.001u 1)

@@ -19,8 +19,8 @@ cstatus status 0 10f
 xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 .control
-save v(vdd) i(vsense) v(xdut.det_n) v(xdut.gate) v(xdut.bias) i(v.xdut.xshunt.vcore)
-tran 20p 3u 0 1n uic
+save v(vdd) i(vsense) v(xdut.det_n) v(xdut.gate) v(xdut.bias) v(xdut.xdetect.rc) i(v.xdut.xshunt.vcore)
+tran 20p 5u 0 1n uic
 
 meas tran m_peak_v max v(vdd)
 meas tran m_peak_a max i(vsense)
@@ -31,13 +31,21 @@ meas tran m_on_ns when ishunt=0.3 rise=1
 let m_on_ns = m_on_ns * 1e9
 
 * release: strike current when det_n returns to the rail
-let det_rel = v(xdut.det_n) / (v(vdd) + 1e-3)
+* The share is taken of at least 1 V, because below that det_n follows the rising rail for a
+* few hundred ps before the detector can pull it down, which is no release.
+let rail_floor = (v(vdd) + 1 + abs(v(vdd) - 1)) / 2
+let det_rel = v(xdut.det_n) / rail_floor
 meas tran m_release_s when det_rel=0.5 rise=1 from=50n
 meas tran m_release_ma find i(vsense) at=m_release_s
 let m_release_ma = m_release_ma * 1e3
 let release_ns = m_release_s * 1e9
 
 wrdata strike_det.txt det_rel
+
+meas tran m_rc_min min v(xdut.xdetect.rc)
+meas tran m_rc_max max v(xdut.xdetect.rc)
+let rc_below = v(vdd) - v(xdut.xdetect.rc)
+meas tran m_rc_below min rc_below
 
 let bias_ratio = v(xdut.bias) / (v(vdd) + 1e-3)
 meas tran m_bias_min_pct min bias_ratio from=2n to=100n
@@ -49,5 +57,8 @@ echo "on_ns = $&m_on_ns"
 echo "release_ns = $&release_ns"
 echo "release_ma = $&m_release_ma"
 echo "bias_min_pct = $&m_bias_min_pct"
+echo "rc_min_v = $&m_rc_min"
+echo "rc_max_v = $&m_rc_max"
+echo "rc_below_rail_v = $&m_rc_below"
 .endc
 .end

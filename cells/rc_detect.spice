@@ -1,26 +1,85 @@
-* RC strike detector with test injection
-.subckt rc_detect vdd vss inj_n det_n
+* RC strike detector with test injection, strike hold and re-fire guard
+.subckt rc_detect vdd vss inj_n fire on_n det_n
 
-* edge capacitor, about 1.97 pF
+* edge capacitor, about 0.97 pF, twenty times the rest of rc so that rc follows a rail step
 xc1 vdd rc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc2 vdd rc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* bleed resistor, four 34 um segments of about 250 kOhm, RC near 2 us
+* bleed resistor, two 34 um segments of about 250 kOhm, RC near 0.5 us
+* The hold and not this RC sets the on-time, so it is kept short to keep rc low on the power-up ramp.
 xr1 rc r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xr2 r1 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xr3 r2 r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xr4 r3 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xr2 r1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 
 * detector inverter
-* The pull-down is kept narrow and 1 um long on purpose. On the 20 us power-up
-* ramp rc sits near 0.4 V at ff_hot, and a stronger device holds det_n low
-* against the near-minimum pull-up until the rail is past 1 V.
-xmn det_n rc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xmp det_n rc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+* On a live rail the pull-up keeps the full resting rail on its gate during a strike, so the
+* pull-down is about 240 times stronger in W/L and det_n falls a few hundred mV above the NMOS
+* threshold whatever the rail. Its width is set by the powered-strike peak, about 0.15 V lower
+* at 50 um than at 30 um, and it leaks 43 pA at tt with the rail across it.
+xmn det_n rc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=52.9 ps=52.9
+xmp det_n rc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 
-* test injection, pulls rc to the rail against the 1 MOhm bleed
+* test injection, pulls rc to the rail against the 500 kOhm bleed
 xmi rc inj_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
+* strike hold
+* on_n falls when the clamp fires and stays low while it is on, so hold_rc starts near vss and
+* climbs back to the rail through 3.75 MOhm. The hold ends when it passes the inverter threshold.
+* On an unpowered rail on_n never rises, and hold_rc lags the rail from the start.
+xch1 hold_rc on_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrh1 vdd h1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh2 h1 h2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh3 h2 h3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh4 h3 h4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh5 h4 h5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh6 h5 h6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh7 h6 h7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh8 h7 h8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh9 h8 h9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh10 h9 h10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh11 h10 h11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh12 h11 h12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh13 h12 h13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh14 h13 h14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh15 h14 hold_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+* node clamps, minimum and long to vss since it sits off with the rail across it
+xmhl hold_rc vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xmhh hold_rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* hold inverter, strong pull-up and long pull-down for a threshold above half the rail
+xmhp hold hold_rc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmhn hold hold_rc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+* holds det_n low, several times the detector pull-up
+xmhd det_n hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* re-fire guard
+* fire, the driver's first-stage output, falls at release two stages ahead of gate. It pulls
+* clear_n low, and clear holds rc at vss for a few hundred ns while clear_n climbs back through
+* 1.5 MOhm, so the rail's return to its supply cannot fire the detector again. fire is low at
+* rest and rises with the rail during a strike, so the guard stays off then.
+xcq clear_n fire sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrq1 vdd q1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrq2 q1 q2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrq3 q2 q3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrq4 q3 q4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrq5 q4 q5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrq6 q5 clear_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+* node clamps as for hold_rc
+xmql clear_n vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xmqh clear_n vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* threshold near a third of the rail, so that clear rises only once clear_n is well below it
+xmqp clear clear_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmqn clear clear_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* The guard NMOS also clamps rc to vss. A falling rail drags rc below vss through the edge
+* capacitor, and far below vss the bleed resistor's voltage coefficient turns its resistance
+* negative. Its drain junction and channel hold rc above -0.9 V at 4 mA (the injection PMOS
+* drain clamps rc to vdd the same way). The kit's junction diodes were not used because their
+* series resistance, divided by the area, leaves microamps of round-off on a node like rc.
+xmclr rc clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+
+* wire loads
 * det_n route to the driver, 50 um of met1 at 0.1 fF/um
 cdet det_n vss 5f
+* hold_rc, hold, clear_n and clear are local, about 30 um of met1 each
+chold_rc hold_rc vss 3f
+chold hold vss 3f
+cclear_n clear_n vss 3f
+cclear clear vss 3f
 .ends rc_detect

@@ -2,9 +2,9 @@
 .subckt status_sense vdd vss vccd gate bias status
 
 * replica slice, a six-hundredth of the stack
-* top 15 um and bottom 10 um, same length as the stack so the current scales with width alone
+* top 15/0.5 and bottom 10/0.8, the stack's lengths, so the current scales with width alone
 xmtop sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58
-xmbot mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xmbot mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 
 * replica load, about 15 kOhm
 * 3.3 V less the 1.07 V falling threshold over 15 kOhm is 150 uA, or 90 mA of stack.
@@ -25,14 +25,24 @@ xmn3 vdd conduct nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 
 xmpi idle conduct vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmni idle conduct vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
-* output inverter on vccd
-* thick oxide because idle swings to the rail. The PMOS is long because on a 1.6 V rail
+* rail-absent detector on vccd
+* With the rail dead, idle sits at 0 V and would turn the output PMOS on, so absent gates status low.
+* It is skewed well above the output stage (pull-up as strong, pull-down 20 times weaker), so absent
+* falls only after idle, which follows the rail up, has turned the output PMOS off.
+xmpa absent vdd vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmna absent vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+
+* output NOR on vccd
+* thick oxide because idle swings to the rail. The idle PMOS is long because on a 1.6 V rail
 * with vccd at 1.98 V its gate sits only 0.38 V above its source, and L = 1 um cuts that leak twentyfold
-xmpo status idle vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmpr pull absent vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmpo status idle pull vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmno status idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmnr status absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * wire loads
-* sense is local (about 30 um of met1), status runs about 100 um of met1 to the sequencer (0.1 fF/um)
+* sense and absent are local (about 30 and 20 um of met1), status runs about 100 um of met1 to the sequencer (0.1 fF/um)
 csense sense vss 3f
+cabsent absent vss 2f
 cstatus status vss 10f
 .ends status_sense

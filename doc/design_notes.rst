@@ -88,6 +88,32 @@ and agrees with the operating point to 0.01%. The same bench first read
 6e-20 A from its ``.op``, because the PWL supply is 0 V at the operating
 point. The supplies now carry a DC value equal to their final level.
 
+Status glitch while the rail comes up
+-------------------------------------
+
+The first rail-absent detector of status_sense (0.42/1 um PMOS against a
+1/0.5 um NMOS) let go at a rail of about 0.75 V, before ``idle`` had turned the
+output PMOS off. With ``vccd`` up and the rail ramping, ``status`` glitched to
+1.04 V at ff_hot (0.46 V at tt). The detector is now skewed well above the
+output stage (1/1 um against 0.42/4 um), so it lets go between 0.82 and 1.06 V
+of rail, and the glitch is 5 mV at most (status_sense_dead_rail bench).
+
+Trapezoidal ringing on the status edge
+--------------------------------------
+
+In mismatch samples the status_sense_stack bench read ``status`` at 1.93 V on
+a 1.8 V logic supply. The default trapezoidal integration rang on the fast
+output edge. With Gear integration the overshoot is gone.
+
+Baseline clamp narrower than 1,900 um
+-------------------------------------
+
+A single 0.5 um shunt narrower than about 1,900 um lets the rail pass 5.8 V at
+ss_cold, 85 C, and ngspice then stops with a timestep too small (seen from
+1,500 to 1,800 um). The baseline was sized by single strike runs instead of a
+sweep: 1,900 um gives 5.64 V, 1,920 um 5.60 V (the stack's worst), 2,000 um
+5.46 V.
+
 Open items
 ----------
 

@@ -1,4 +1,5 @@
 Bias hold during a fast edge on an unpowered rail
+.include $ROOT/cells/ladder_wells.spice
 
 * rail edge through the bench source resistance
 vrail supply 0 pwl(0 0 1.2n 6)
@@ -8,7 +9,8 @@ rrail supply vdd 1
 rgate vdd gate 3
 
 vsense vdd core 0
-xcore core 0 gate bias shunt_core
+xcore core 0 gate bias ladder1 ladder2 ladder4 ladder5 shunt_core
+xwells core 0 gate bias ladder1 ladder2 ladder4 ladder5 ladder_wells
 xcaps vdd 0 bias bias_caps
 
 .control

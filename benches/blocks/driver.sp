@@ -6,15 +6,15 @@ rrail src vdd 1
 vinj injsrc 0 pwl(0 0 1.2n 6)
 rinj injsrc inj_n 200k
 
-xdet vdd 0 inj_n det_n rc_detect
-xdrv vdd 0 det_n gate driver
+xdet vdd 0 inj_n fire on_n det_n rc_detect
+xdrv vdd 0 det_n gate fire on_n driver
 
 * shunt bottom device and replica slice
 xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
 xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 
 .control
-save v(vdd) v(gate) v(det_n) v(xdet.rc) v(xdrv.n1) v(xdrv.n2) i(vrail)
+save v(vdd) v(gate) v(det_n) v(xdet.rc) v(fire) v(on_n) i(vrail)
 * every node starts at 0 V; 5 ps maximum step on the 1.2 ns edge
 tran 2p 30n 0 5p uic
 meas tran g2 find v(gate) when v(vdd)=2 cross=1
@@ -22,7 +22,7 @@ meas tran g3 find v(gate) when v(vdd)=3 cross=1
 meas tran g5 find v(gate) when v(vdd)=5 cross=1
 meas tran t5 when v(vdd)=5 cross=1
 meas tran det_peak max v(det_n)
-meas tran n2_peak max v(xdrv.n2)
+meas tran on_n_peak max v(on_n)
 meas tran gate_1ns find v(gate) at=1n
 meas tran gate_end find v(gate) at=30n
 let lag_2v = 2 - g2

@@ -4,8 +4,8 @@ Detector on-time after a held step and after a strike-shaped rail
 vstep srcs 0 pwl(0 0 1.2n 5)
 rstep srcs vdds 1
 rinjs srcs injs 200k
-xdets vdds 0 injs dets rc_detect
-xdrvs vdds 0 dets gates driver
+xdets vdds 0 injs fires on_ns dets rc_detect
+xdrvs vdds 0 dets gates fires on_ns driver
 xloads 0 gates 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
 xreps 0 gates 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 
@@ -16,8 +16,8 @@ vfall srcf 0 pwl(0 0 1.2n 6 11.2n 5.613 21.2n 5.251 31.2n 4.912 41.2n 4.596 51.2
 + 201.2n 1.582 211.2n 1.480 221.2n 1.384 231.2n 1.295 241.2n 1.211 251.2n 1.133 261.2n 1.060 270n 1)
 rfall srcf vddf 1
 rinjf srcf injf 200k
-xdetf vddf 0 injf detf rc_detect
-xdrvf vddf 0 detf gatef driver
+xdetf vddf 0 injf firef on_nf detf rc_detect
+xdrvf vddf 0 detf gatef firef on_nf driver
 xloadf 0 gatef 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
 xrepf 0 gatef 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 

@@ -13,8 +13,8 @@ crail vdd 0 {crail}
 * inj_n held at the rail through 200 kOhm
 rinj vdd inj_n 200k
 
-xdet vdd 0 inj_n det_n rc_detect
-xdrv vdd 0 det_n gate driver
+xdet vdd 0 inj_n fire on_n det_n rc_detect
+xdrv vdd 0 det_n gate fire on_n driver
 
 * stand-in stack with its bias pair and the replica slice
 vstack vdd top 0
@@ -46,7 +46,7 @@ xcbl10 bias 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .control
 save v(vdd) v(gate) v(det_n) i(lhbm) i(vstack)
 * every node starts at 0 V; 50 ps maximum step for the 10 ns edge
-tran 10p 1.5u 0 50p uic
+tran 10p 4u 0 50p uic
 meas tran peak_v max v(vdd)
 meas tran t_03a when i(lhbm)=0.3 cross=1
 meas tran g_at_03a find v(gate) when i(lhbm)=0.3 cross=1

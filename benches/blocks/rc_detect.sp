@@ -6,8 +6,8 @@ rrail src vdd 10
 vinj injsrc 0 dc {vdd} pwl(0 0 20u {vdd})
 rinj injsrc inj_n 200k
 
-xdet vdd 0 inj_n det_n rc_detect
-xdrv vdd 0 det_n gate driver
+xdet vdd 0 inj_n fire on_n det_n rc_detect
+xdrv vdd 0 det_n gate fire on_n driver
 
 * shunt bottom device and replica slice
 xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174

@@ -6,8 +6,8 @@ rrail src vdd 10
 vinj injsrc 0 pwl(0 0 20u {vdd})
 rinj injsrc inj_n 200k
 
-xdet vdd 0 inj_n det_n rc_detect
-xdrv vdd 0 det_n gate driver
+xdet vdd 0 inj_n fire on_n det_n rc_detect
+xdrv vdd 0 det_n gate fire on_n driver
 
 * shunt bottom device and replica slice
 xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
@@ -17,8 +17,8 @@ xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10
 * shunt draws on the ramp
 vrail2 src2 0 pwl(0 0 20u {vdd})
 rrail2 src2 vdd2 10
-xdet2 vdd2 0 inj_n2 det_n2 rc_detect
-xdrv2 vdd2 0 det_n2 gate2 driver
+xdet2 vdd2 0 inj_n2 fire2 on_n2 det_n2 rc_detect
+xdrv2 vdd2 0 det_n2 gate2 fire2 on_n2 driver
 vinj2 injsrc2 0 pwl(0 0 20u {vdd})
 rinj2 injsrc2 inj_n2 200k
 xtop top bias mid 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174

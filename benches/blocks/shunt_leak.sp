@@ -1,4 +1,5 @@
 Shunt rest current with the bottom gate held low
+.include $ROOT/cells/ladder_wells.spice
 
 * rail through the pad and bus resistance
 vrail supply 0 dc {vdd} pwl(0 0 20u {vdd})
@@ -8,8 +9,21 @@ vsense feed vdd 0
 * last driver stage holding the bottom gate low
 xhold gate vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=58 as=58 pd=205.8 ps=205.8
 
-xcore vdd 0 gate bias shunt_core
+* the core's own rail pin: top device drain and top rung
+vcore vdd core_vdd 0
+xcore core_vdd 0 gate bias ladder1 ladder2 ladder4 ladder5 shunt_core
+xwells vdd 0 gate bias ladder1 ladder2 ladder4 ladder5 ladder_wells
 xcaps vdd 0 bias bias_caps
+
+* rung replicas
+* Extraction renumbers the rungs, so we read their current from copies of the top and bottom
+* rungs held at the drops that the ladder gives them, each with its body on its source.
+etop top_rung 0 vdd ladder1 1
+vtop_rung top_rung_source 0 0
+xtop_rung top_rung top_rung top_rung_source top_rung_source sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.126 pd=1.42 ps=1.44
+ebottom bottom_rung 0 ladder5 0 1
+vbottom_rung bottom_rung_source 0 0
+xbottom_rung bottom_rung bottom_rung bottom_rung_source bottom_rung_source sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.126 pd=1.42 ps=1.44
 
 * single device as wide as the bottom one, gate grounded, on its own rail
 vsingle supply_single 0 {vdd}
@@ -19,14 +33,15 @@ xsingle single 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as
 
 .option gmin=1e-15
 .control
-save vdd bias gate xcore.mid vsense#branch vsense_single#branch
+save vdd bias gate ladder1 ladder5 xcore.mid vsense#branch vsense_single#branch vcore#branch vtop_rung#branch vbottom_rung#branch
 
 * operating point
+* The top device's current is the core's rail pin less the top rung.
 op
 let leak_na = i(vsense)*1e9
-let stack_na = @m.xcore.xtop.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
-let ladder_na = @m.xcore.xl6.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
-let ladder_top_na = @m.xcore.xl1.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
+let ladder_na = i(vbottom_rung)*1e9
+let ladder_top_na = i(vtop_rung)*1e9
+let stack_na = i(vcore)*1e9 - ladder_top_na
 let single_na = i(vsense_single)*1e9
 let ratio = single_na/stack_na
 let mid_v = v(xcore.mid)

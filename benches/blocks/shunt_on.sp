@@ -1,4 +1,5 @@
 Shunt on-state: rail voltage at the HBM peak current
+.include $ROOT/cells/ladder_wells.spice
 
 * slow rail ramp, so the sweep is quasi-static (displacement current stays under 1 mA)
 vrail supply 0 pwl(0 0 4u 8)
@@ -10,7 +11,8 @@ rupper vdd bias 550
 rlower bias 0 450
 
 vsense vdd core 0
-xcore core 0 gate bias shunt_core
+xcore core 0 gate bias ladder1 ladder2 ladder4 ladder5 shunt_core
+xwells core 0 gate bias ladder1 ladder2 ladder4 ladder5 ladder_wells
 
 .control
 save vdd gate bias xcore.mid vsense#branch

@@ -1,0 +1,346 @@
+# Draws shunt_core into build/gds/shunt_core.gds and its picture into doc/
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).parent.parent
+GDS = ROOT / "build" / "gds" / "shunt_core.gds"
+PICTURE = ROOT / "doc" / "shunt_core_layout.png"
+
+# sky130 layers
+DNWELL, NWELL = (64, 18), (64, 20)
+DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+NSDM, PSDM, NPC, HVI, HVNTM = (93, 44), (94, 20), (95, 20), (75, 20), (125, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5)}
+
+# stack
+# Fingers of 25 um with a tap row at both ends keep every point of the stack within 15 um
+# of a tap (LU.2); 30 um fingers would not.
+FINGER = 25.0
+TOP = {"length": 0.5, "pairs": 180}      # 360 fingers, W = 9000 um
+BOTTOM = {"length": 0.8, "pairs": 120}   # 240 fingers, W = 6000 um
+SD = 0.29                                # source or drain stripe between two gates
+MID_ZONE = 2.9                           # top row's diffusion to the bottom row's
+
+# straps
+# We allow at most 36 mA of strike current per um of met1 or met2 width, which is 0.1 A/um2
+# in the 0.36 um metal and several times below what fuses aluminium in a 100 ns pulse.
+# The vdd and vss straps are met1 and met2 12 um high plus met2 over half a row, 36.5 um
+# together, so each carries the whole 1.3 A along the core's edge from either end. The mid
+# band carries its current straight across, from the top row to the bottom one.
+STRAP = 12.0
+RAIL = 1.2                               # gate rails, which carry only the driver's charging pulse
+
+# bias ladder
+RUNG_W, RUNG_L = 0.42, 8.0
+RUNG_SOURCE = 0.3                        # the butted tap keeps 0.3 um from the gate (poly.6)
+RUNG_PITCH = 3.0                         # 2.0 um p-well and 1.0 um n-well strip
+RUNGS = 8                                # six rungs between two dummies
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout, self.cell = layout, layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*layer)).insert(region)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, x, y))
+
+    def column(self, layer, x1, x2, y1, y2, size, pitch):
+        """Cuts of size on pitch, centred between y1 and y2; returns the span that they cover."""
+        count = int((y2 - y1 - size) / pitch + 1e-9) + 1
+        start = snap(y1 + (y2 - y1 - size - (count - 1) * pitch) / 2)
+        for n in range(count):
+            self.box(layer, x1, start + n * pitch, x2, start + n * pitch + size)
+        return start, start + (count - 1) * pitch + size
+
+    def row(self, layer, x1, x2, y1, y2, size, pitch):
+        count = int((x2 - x1 - size) / pitch + 1e-9) + 1
+        start = snap(x1 + (x2 - x1 - size - (count - 1) * pitch) / 2)
+        for n in range(count):
+            self.box(layer, start + n * pitch, y1, start + n * pitch + size, y2)
+
+    def grid(self, layer, x1, y1, x2, y2, size, pitch):
+        count = int((y2 - y1 - size) / pitch + 1e-9) + 1
+        start = snap(y1 + (y2 - y1 - size - (count - 1) * pitch) / 2)
+        for n in range(count):
+            self.row(layer, x1, x2, start + n * pitch, start + n * pitch + size, size, pitch)
+
+    def place(self, child, x, y, mirrored=False, count=1, pitch=0.0):
+        transform = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), transform,
+                                           db.DVector(pitch, 0), db.DVector(0, 0), count, 1))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def area(box):
+    return db.Region(box.to_itype(0.001))
+
+
+def stripe(cell, x, role):
+    """A source or drain stripe at x, in a row drawn with its gate contacts below.
+
+    Outer stripes run on into the strap beyond the row and take vias up to the band over the far
+    half; inner stripes take vias up to the mid band over the near half.
+    """
+    low, high = cell.column(LICON, x + 0.06, x + 0.23, 0.2, FINGER - 0.2, 0.17, 0.34)
+    cell.box(LI, x + 0.06, low - 0.08, x + 0.23, high + 0.08)
+    cell.column(MCON, x + 0.06, x + 0.23, low, high, 0.17, 0.36)
+    if role == "outer":
+        cell.box(MET1, x, 0, x + SD, FINGER + 0.5)
+        cell.column(VIA, x + 0.07, x + 0.22, FINGER / 2 + 0.4, FINGER - 0.3, 0.15, 0.5)
+    else:
+        cell.box(MET1, x, 0, x + SD, FINGER - 0.1)
+        cell.column(VIA, x + 0.07, x + 0.22, 0.3, FINGER / 2 - 0.4, 0.15, 0.5)
+
+
+def gate(cell, x, length):
+    cell.box(POLY, x, -0.44, x + length, FINGER + 0.13)
+    middle = x + length / 2
+    cell.box(LICON, middle - 0.085, -0.36, middle + 0.085, -0.19)
+    cell.box(MCON, middle - 0.085, -0.36, middle + 0.085, -0.19)
+
+
+def unit_cells(layout, name, length, end_role):
+    """The unit of a row (a stripe, a gate, the stripe between, a gate) and the stripe that closes the row."""
+    pitch = length + SD
+    unit = Cell(layout, name + "_pair")
+    stripe(unit, 0, end_role)
+    gate(unit, SD, length)
+    stripe(unit, pitch, "inner" if end_role == "outer" else "outer")
+    gate(unit, pitch + SD, length)
+    end = Cell(layout, name + "_end")
+    stripe(end, 0, end_role)
+    return unit, end, 2 * pitch
+
+
+def draw_row(core, cells, pairs, x, y, mirrored):
+    """The unit array with its diffusion, implants and gate contact strip; returns the row's length."""
+    unit, end, pitch = cells
+    length = pairs * pitch + SD
+    sign = -1 if mirrored else 1
+
+    def box(layer, x1, y1, x2, y2):
+        core.box(layer, x + x1, y + sign * y1, x + x2, y + sign * y2)
+
+    core.place(unit, x, y, mirrored, pairs, pitch)
+    core.place(end, x + pairs * pitch, y, mirrored)
+    box(DIFF, 0, 0, length, FINGER)
+    box(NSDM, -0.125, -0.125, length + 0.125, FINGER + 0.125)
+    box(HVNTM, -0.185, -0.185, length + 0.185, FINGER + 0.185)
+    box(NPC, SD - 0.1, -0.46, length - SD + 0.1, -0.09)
+    box(LI, SD, -0.36, length - SD, -0.19)
+    return length
+
+
+def rung(layout):
+    """A diode-connected ladder device: drain and gate on top, source and butted well tap below."""
+    cell = Cell(layout, "ladder_rung")
+    gate_top = RUNG_SOURCE + RUNG_L
+    top = gate_top + SD
+    cell.box(DIFF, 0, 0, RUNG_W, top)
+    cell.box(TAP, 0, -0.75, RUNG_W, 0)
+    cell.box(NSDM, -0.125, 0, RUNG_W + 0.125, top + 0.125)
+    cell.box(PSDM, -0.125, -0.875, RUNG_W + 0.125, 0)
+    # HVNTM stops 0.185 um short of the butted tap, as Magic draws it.
+    cell.box(HVNTM, -0.185, 0.185, RUNG_W + 0.185, top + 0.185)
+
+    # gate, contacted on a flap beside the drain
+    cell.box(POLY, -0.13, RUNG_SOURCE, RUNG_W + 0.13, gate_top)
+    cell.box(POLY, RUNG_W + 0.13, gate_top - 0.45, 0.87, gate_top - 0.18)
+    cell.box(LICON, 0.62, gate_top - 0.4, 0.79, gate_top - 0.23)
+    cell.box(NPC, 0.52, gate_top - 0.5, 0.89, gate_top - 0.13)
+
+    # drain and gate
+    cell.box(LICON, 0.125, top - 0.23, 0.295, top - 0.06)
+    cell.box(LI, 0.045, top - 0.31, 0.87, top + 0.02)
+    cell.box(LI, 0.54, gate_top - 0.48, 0.87, top + 0.02)
+    cell.box(MCON, 0.125, top - 0.23, 0.295, top - 0.06)
+
+    # source and body
+    cell.box(LICON, 0.125, 0.06, 0.295, 0.23)
+    cell.box(LICON, 0.125, -0.5, 0.295, -0.33)
+    cell.box(LI, 0.045, -0.58, 0.375, 0.31)
+    cell.box(MCON, 0.125, -0.5, 0.295, -0.33)
+    return cell
+
+
+def ring(cell, box, width):
+    """A contacted tap ring inside box, with li along its middle."""
+    x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
+    for side in (db.DBox(x1, y1, x2, y1 + width), db.DBox(x1, y2 - width, x2, y2),
+                 db.DBox(x1, y1, x1 + width, y2), db.DBox(x2 - width, y1, x2, y2)):
+        cell.box(TAP, side.left, side.bottom, side.right, side.top)
+    middle = width / 2
+    for y in (y1 + middle, y2 - middle):
+        cell.row(LICON, x1 + 0.3, x2 - 0.3, y - 0.085, y + 0.085, 0.17, 0.34)
+    for x in (x1 + middle, x2 - middle):
+        cell.column(LICON, x - 0.085, x + 0.085, y1 + width + 0.2, y2 - width - 0.2, 0.17, 0.34)
+    centre = box.enlarged(-middle + 0.125, -middle + 0.125)
+    cell.region(LI, area(centre) - area(centre.enlarged(-0.25, -0.25)))
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core = Cell(layout, "shunt_core")
+
+    # stack rows
+    # The top device's row sits above the mirrored bottom row, both with their gate contacts
+    # facing the mid zone between them.
+    top_cells = unit_cells(layout, "stack_top", TOP["length"], "inner")
+    bottom_cells = unit_cells(layout, "stack_bottom", BOTTOM["length"], "outer")
+    top_length = draw_row(core, top_cells, TOP["pairs"], 0, 0, False)
+    bottom_length = BOTTOM["pairs"] * bottom_cells[2] + SD
+    bottom_x = snap((top_length - bottom_length) / 2)
+    draw_row(core, bottom_cells, BOTTOM["pairs"], bottom_x, -MID_ZONE, True)
+    bottom_y = -MID_ZONE - FINGER
+    bias_rail = (-0.16 - RAIL, -0.16)
+    gate_rail = (-MID_ZONE + 0.16, -MID_ZONE + 0.16 + RAIL)
+
+    # guard ring and the tap row of the mid zone
+    guard = db.DBox(-0.91, bottom_y - 0.91, top_length + 0.91, FINGER + 0.91)
+    ring(core, guard, 0.41)
+    tap_centre = -MID_ZONE / 2
+    core.box(TAP, guard.left, tap_centre - 0.205, guard.right, tap_centre + 0.205)
+    core.row(LICON, guard.left + 0.8, guard.right - 0.8, tap_centre - 0.085, tap_centre + 0.085, 0.17, 0.34)
+    core.box(LI, guard.left, tap_centre - 0.125, guard.right, tap_centre + 0.125)
+    implant = area(guard.enlarged(0.125, 0.125)) - area(guard.enlarged(-0.535, -0.535))
+    implant += area(db.DBox(guard.left, tap_centre - 0.33, guard.right, tap_centre + 0.33))
+    core.region(PSDM, implant.merged())
+
+    # extent
+    left = -4.5
+    ladder_x, ladder_y = top_length + 7.3, -4.75
+    right = ladder_x + (RUNGS - 1) * RUNG_PITCH + 4.9
+    vdd_low, cell_top = FINGER + 0.3, FINGER + 0.3 + STRAP
+    vss_high, cell_bottom = bottom_y - 0.3, bottom_y - 0.3 - STRAP
+
+    # vdd and vss straps
+    core.box(MET1, left, vdd_low, right, cell_top)
+    core.box(MET1, left, cell_bottom, right, vss_high)
+    core.box(MET2, left, FINGER / 2 + 0.25, right, cell_top)
+    core.box(MET2, left, cell_bottom, right, bottom_y + FINGER / 2 - 0.25)
+    core.grid(VIA, left + 0.3, vdd_low + 0.2, right - 0.3, cell_top - 0.2, 0.15, 0.5)
+    core.grid(VIA, left + 0.3, cell_bottom + 0.2, right - 0.3, vss_high - 0.2, 0.15, 0.5)
+
+    # mid band
+    core.box(MET2, 0, bottom_y + FINGER / 2 + 0.25, top_length, FINGER / 2 - 0.25)
+
+    # guard ring metal
+    # The top side lies under the vdd strap, so it is tied through li. The sides open where
+    # the gate rails leave.
+    core.row(MCON, guard.left + 0.3, guard.right - 0.3, guard.bottom + 0.12, guard.bottom + 0.29, 0.17, 0.36)
+    sides = ((guard.left - 1.0, -0.3, guard.left + 0.205, gate_rail),
+             (top_length + 0.3, guard.right + 1.0, guard.right - 0.205, bias_rail))
+    for x1, x2, x, rail in sides:
+        for y1, y2 in ((vss_high - 0.5, rail[0] - 0.3), (rail[1] + 0.3, FINGER)):
+            core.box(MET1, x1, y1, x2, y2)
+            core.column(MCON, x - 0.085, x + 0.085, max(y1, guard.bottom + 0.5) + 0.1, y2 - 0.1, 0.17, 0.36)
+
+    # gate rails
+    # The bias rail climbs to met2 outside the ring and crosses the ladder to its tap.
+    core.box(MET1, left, gate_rail[0], bottom_x + bottom_length, gate_rail[1])
+    core.box(MET1, 0.1, bias_rail[0], ladder_x - 4.3, bias_rail[1])
+    hop, tap_x = ladder_x - 4.6, ladder_x + 3 * RUNG_PITCH + 1.9
+    core.box(MET2, hop - 0.3, bias_rail[0], tap_x + 0.3, bias_rail[1])
+    for x in (hop, tap_x):
+        core.column(VIA, x - 0.075, x + 0.075, bias_rail[0] + 0.1, bias_rail[1] - 0.1, 0.15, 0.32)
+
+    draw_ladder(layout, core, ladder_x, ladder_y, vdd_low, vss_high)
+
+    # thick-oxide marker
+    core.box(HVI, left, cell_bottom, right, cell_top)
+
+    # ports
+    middle = top_length / 2
+    for layer in (MET1, MET2):
+        core.label(layer, "vdd", middle, cell_top - 1.0)
+        core.label(layer, "vss", middle, cell_bottom + 1.0)
+    core.label(MET1, "gate", left + 0.5, sum(gate_rail) / 2)
+    core.label(MET2, "mid", middle, tap_centre)
+
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(GDS))
+    extent = core.cell.dbbox()
+    print(f"shunt_core: {extent.width():.2f} x {extent.height():.2f} um, {extent.area():.0f} um2")
+    picture(GDS, PICTURE)
+
+
+def draw_ladder(layout, core, x0, y0, vdd_low, vss_high):
+    """Six rungs and two dummies in one deep n-well, each in its own p-well; x0, y0 is the first rung's origin."""
+    cell = rung(layout)
+    last = (RUNGS - 1) * RUNG_PITCH
+    core.place(cell, x0, y0, count=RUNGS, pitch=RUNG_PITCH)
+
+    # wells
+    # The p-wells are holes in the n-well over the deep n-well.
+    top = RUNG_SOURCE + RUNG_L + SD
+    holes = db.Region()
+    for n in range(RUNGS):
+        holes += area(db.DBox(x0 + n * RUNG_PITCH - 0.6, y0 - 1.0, x0 + n * RUNG_PITCH + 1.4, y0 + top + 0.5))
+    deep = db.DBox(x0 - 2.1, y0 - 2.5, x0 + last + 2.9, y0 + top + 2.0)
+    core.box(DNWELL, deep.left, deep.bottom, deep.right, deep.top)
+    core.region(NWELL, area(deep.enlarged(0.5, 0.5)) - holes)
+
+    # n-tap ring
+    ntap = deep.enlarged(-0.295, -0.295)
+    ring(core, ntap, 0.41)
+    core.region(NSDM, area(ntap.enlarged(0.125, 0.125)) - area(ntap.enlarged(-0.535, -0.535)))
+
+    # ladder wiring
+    # Each strip between two rungs carries one node, from the source of the left rung
+    # up to the drain of the right one.
+    def jog(x1, x2, y):
+        core.box(MET1, x1, y - 0.15, x2, y + 0.15)
+
+    upper, lower = y0 + top - 0.145, y0 - 0.415
+    nodes = ["vdd", "ladder1", "ladder2", "bias", "ladder4", "ladder5", "vss"]
+    for n, node in enumerate(nodes):
+        strip = x0 + n * RUNG_PITCH + 1.75
+        low, high = lower - 0.15, upper + 0.15
+        if node == "vdd":
+            high = vdd_low + 0.5
+        elif node == "vss":
+            low, high = vss_high - 0.5, lower + 0.15
+        else:
+            core.label(MET1, node, strip + 0.15, y0 + top / 2)
+        core.box(MET1, strip, low, strip + 0.3, high)
+        jog(x0 + n * RUNG_PITCH + 0.065, strip + 0.3, lower)
+        if node != "vss":
+            jog(strip, x0 + (n + 1) * RUNG_PITCH + 0.355, upper)
+
+    # dummies and n-tap ring to vdd
+    for x1, x2, x in ((ntap.left - 0.1, ntap.left + 0.51, ntap.left + 0.205),
+                      (ntap.right - 0.51, ntap.right + 0.1, ntap.right - 0.205)):
+        core.box(MET1, x1, ntap.bottom + 0.2, x2, vdd_low + 0.5)
+        core.column(MCON, x - 0.085, x + 0.085, ntap.bottom + 0.5, ntap.top - 0.5, 0.17, 0.36)
+    jog(ntap.left + 0.3, x0 + 0.355, upper)
+    jog(x0 + last + 0.065, ntap.right - 0.3, upper)
+    jog(x0 + last + 0.065, ntap.right - 0.3, lower)
+
+
+def picture(gds, path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if properties.exists():
+        view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), 1600, 400)
+
+
+if __name__ == "__main__":
+    main()
