@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := rtl/clamp_selftest.sv
 COSIM := build/rtl/clamp_selftest.vvp
 
-.PHONY: all rtl sim unit test bench layout crossings clean
+.PHONY: all rtl sim unit test bench layout crossings low_rc clean
 
 all: rtl layout
 
@@ -40,12 +40,22 @@ test: rtl unit layout
 	exit $$status
 
 # corner crossings, outside CI; the table in doc/corner_crossings.rst comes from this run
-CROSSINGS := ss_hot,ff_cold,ff_hot_low_rail,ss_cold_high_rc,ff_hot_low_rc,tt_low_rc,tt_high_rc
-CROSSING_BENCHES := rc_detect rc_detect_ramp driver_strike shunt_bias bias_caps_strike \
-	level_shift level_shift_pulldown status_sense status_sense_dead_rail
+CROSSINGS := ss_hot ff_cold ff_hot_low_rail ss_cold_high_rc ff_hot_low_rc tt_low_rc tt_high_rc
+CROSSING_BENCHES := rc_detect rc_detect_ramp rc_detect_inject driver driver_strike \
+	shunt_bias shunt_leak bias_caps_strike level_shift level_shift_pulldown \
+	status_sense status_sense_dead_rail strike powered_hold ramp
 crossings: rtl layout
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-		--out build/signoff/crossings
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out build/signoff/crossings/$$corner > build/signoff/crossings_$$corner.log 2>&1 || exit 1; \
+	done
+
+# silicon's detector RC when hot: every res_xhigh_po of rc_detect at 0.86 of its length, outside CI
+low_rc: rtl layout
+	mkdir -p build/low_rc
+	sed '/res_xhigh_po/ s/ l=34$$/ l=29.24/' cells/rc_detect.spice > build/low_rc/rc_detect.spice
+	test $$(grep -c res_xhigh_po cells/rc_detect.spice) -eq $$(grep -c 'l=29.24$$' build/low_rc/rc_detect.spice)
+	signoff sim benches/low_rc.toml strike --corner ff_hot_low_rc --out build/signoff/low_rc
 
 clean:
 	rm -rf build

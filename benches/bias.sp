@@ -10,7 +10,7 @@ cstatus status 0 10f
 xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 * a small gmin, so that the simulator does not set the ladder
-.option gmin=1e-15
+.option gmin=1e-15 noopiter
 .control
 op
 let bias_pct = 100 * v(xdut.bias) / v(vdd)

@@ -1,8 +1,8 @@
 Design failures and their fixes
 ===============================
 
-Each entry is a failure met while bringing up the first cut, with what caused
-it and what fixed it. Figures are schematic figures from ``signoff sim`` runs
+Each entry is a failure met while bringing up the design, with what caused it
+and what fixed it. Figures are schematic figures from ``signoff sim`` runs
 of the block or whole-clamp benches named in each entry.
 
 Ladder tap at 0% from the p-well diodes
@@ -113,6 +113,90 @@ ss_cold, 85 C, and ngspice then stops with a timestep too small (seen from
 1,500 to 1,800 um). The baseline was sized by single strike runs instead of a
 sweep: 1,900 um gives 5.64 V, 1,920 um 5.60 V (the stack's worst), 2,000 um
 5.46 V.
+
+Kit junction diodes as rail clamps
+----------------------------------
+
+The first clamps of ``rc`` and of the hold and guard nodes were the kit's
+pw2nd and pd2nw diodes. With a real area, their series resistance (divided by
+the area) gave a false operating point with ``hold_rc`` near 1e15 V. With a
+token area of 1e-4 um2 the unpowered strike stalled with ``rc`` near -0.1 V,
+and at 1e-9 um2 the forward current was throttled to 0.44 mA at 1 V. Those
+nodes are now clamped by the junction and channel of off MOS devices: the
+guard NMOS holds ``rc`` above -0.9 V at 4 mA, and the injection PMOS drain
+clamps it to the rail.
+
+Release current with a re-fire guard
+------------------------------------
+
+With the guard holding ``rc`` at ``vss`` after release, a release at 773 ns
+with 7.1 mA still flowing (ss_cold, 85 C) let the rail climb to 9.0 V, because
+the HBM capacitor's remaining charge then flows onto a rail that nothing
+clamps. The rail after release is about the release voltage plus 1.1 kOhm
+times the release current, so the release must come below about 3 mA, not the
+25 mA of the first budget. The hold resistor went from 1.5 to 3.75 MOhm, which
+releases at 0.96 mA or less.
+
+Guard keyed on the wrong edge
+-----------------------------
+
+A guard fired by ``on_n`` rising also saw ``on_n`` follow the rail at the
+start of a strike, which lifted ``clear`` to 1.7 V and fought the trigger. A
+guard fired by ``gate`` falling engaged only once the rail had started back
+up, and the coin-cell feed at tt then gave 6 ``gate`` edges. The guard is now
+a falling-edge one-shot from ``fire``, two stages ahead of ``gate``, and the
+last driver NMOS is weak so that ``gate`` falls only after the guard holds.
+``rc`` peaks at 0.18 V or less at release.
+
+Powered bench step and integration
+----------------------------------
+
+At a 50 ns maximum step the powered bench pumped the coin cell's 5 nH into a
+false 13 V ringing 5 us after release, and with trapezoidal integration it
+read 84 nA from the clamp 100 us after the strike. The supply current also
+carried the open HBM switch's 2 nA, so the idle current read negative. The
+bench now uses Gear at a 5 ns maximum step and reads the clamp through a 0 V
+source.
+
+det_n edges counted at start-up
+-------------------------------
+
+The strike bench counted 3 ``det_n`` edges at ff_hot, -20 C. They came from
+``det_n`` following a rail below 0.5 V in the first nanosecond, not from a
+re-fire. The share of ``det_n`` is now taken against the larger of the rail
+and 1 V.
+
+One multi-finger instance overstates the stack
+----------------------------------------------
+
+Extracted, the unpowered strike peaks 0.2 to 0.3 V higher than on the
+schematic (5.93 V against 5.60 V at ss_cold, 85 C). The kit's model gives each
+instance one 50 Ohm body network, which does not scale with ``nf``. In the
+schematic's single nf=360 instance the impact-ionisation current lifts that
+one body, and the device carries 13% more than 360 separate fingers at 5.5 V
+(they agree at 2 V). The extracted netlist has one device a finger, so we
+trust it, and the plain baseline clamp is written one instance a finger for
+the same reason.
+
+Finger width from the latch-up rule
+-----------------------------------
+
+Magic checks that every n-diffusion point lies within 15 um of a contacted
+tap (LU.2), so the stack is drawn as 25 um fingers with a tap row at each
+end. Longer fingers were ruled out from the rule, not by a run. The ladder's
+butted tap first sat 0.29 um from the gate and gave 8 errors against poly.6.
+The rung source is now 0.3 um long.
+
+Overflow in the first Newton pass of the bias point
+---------------------------------------------------
+
+With the hold and guard chains in the detector, the bias bench voided 14 of
+120 mismatch runs at tt (0 C, 2.5 V) with ``out of range for ^`` in the body
+expression of a res_xhigh_po in the guard's 1.5 MOhm chain. The first full
+Newton step from zero put that high-impedance node near 1e165 V. ngspice then
+recovered by gmin stepping and reached the same point, but the run carries
+an error. The bias bench now starts with gmin stepping (``noopiter``), which
+still ends at gmin 1e-15, and all 120 runs converge.
 
 Open items
 ----------

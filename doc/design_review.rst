@@ -123,3 +123,131 @@ pins to the top cell.
        the open tester pins with kit input gates on ``vccd`` and prints the
        ``vccd`` current.
      - leak bench figures vccd_na and open_pin_max_v
+
+Second round: the first cut, read and re-run
+--------------------------------------------
+
+The first cut's netlists and waveforms were read, and a few of its benches run
+again with ``signoff sim`` on the schematic. The findings below changed the
+detector, the driver, the status sense and the stack, and the revised plan was
+read once more for limits, errors and mode changes by hand calculation. No
+requirement was eased. Rows named here are the project's own unless they are
+the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR12
+     - serious
+     - Strike on a live rail. ``det_n`` starts at the rail, so the detector
+       PMOS keeps the full resting rail on its gate, and the 0.42/1 um
+       pull-down trips only once the rail has about doubled. The loop
+       ``rc``, ``det_n``, driver, shunt then rings with a period of a few ns,
+       and the rail peaks at 8.47 V at tt (8.53 V at ff_hot).
+     - The detector pull-down is 50/0.5 um against a 0.42/1 um pull-up, so it
+       trips a few hundred mV above the NMOS threshold at any rail. A
+       one-shot hold, coupled from the second driver stage (``on_n``, which
+       sits at ``vss`` while the clamp is on) through 0.97 pF into a node
+       returned to the rail through 3.75 MOhm, holds ``det_n`` low and always
+       ends by itself.
+     - powered bench: rows powered_peak, powered_coin_peak,
+       powered_gate_edges, powered_coin_gate_edges, powered_no_latch,
+       powered_coin_no_latch at every corner and at -20 and 85 C;
+       powered_hold bench: the mismatch rows powered_hold_mismatch_peak and
+       powered_hold_mismatch_edges (30 samples at tt)
+   * - DR13
+     - serious
+     - Release on a live rail. The held clamp pulls the rail under its
+       supply, and a snap release lets it rise about 0.9 V in 2 ns, so
+       ``rc`` follows and the detector fires again.
+     - A re-fire guard: a falling-edge one-shot from the first driver stage
+       (``fire``, 0.5 pF and 1.5 MOhm) turns on a 10 um NMOS that holds
+       ``rc`` at ``vss`` for a few hundred ns after release. The last driver
+       NMOS is weak, so ``gate`` falls only after the guard holds.
+     - powered_gate_edges and powered_coin_gate_edges (one rise, one fall);
+       the selftest bench's ``status`` edges (2)
+   * - DR14
+     - serious
+     - ngspice drops res_xhigh_po's temperature coefficient, so at 85 C with
+       low passives the silicon RC is about 0.65 of nominal and the bare
+       detector would let go at 390 to 490 ns with 51 to 98 mA flowing.
+     - The hold, not the bleed RC, sets the release. With a re-fire guard the
+       release must also come below about 3 mA (see the design notes), which
+       is tighter than the first budget of 25 mA.
+     - ``make low_rc``: the unpowered strike at ff, 85 C, low passives, every
+       detector resistor at 0.86 of its length, held by its own rows (release
+       at least 600 ns, below 3 mA, one ``det_n`` edge), outside CI
+   * - DR15
+     - serious
+     - A longer top device needs far larger hold capacitors (about 114 pF a
+       side at L = 1.0 um).
+     - Only the bottom device is lengthened (6,000/0.8 um, chosen from a
+       sweep of idle current against the rail at 1.33 A). The top stays
+       9,000/0.5 um and the pair stays at 28.5 pF a side.
+     - strike_peak; the strike bench's lowest ``bias`` share; leak_typ,
+       leak_hot
+   * - DR16
+     - serious
+     - A falling rail pulls ``rc`` below ``vss`` through its capacitor. At
+       ss_cold with a coin cell's 20 Ohm and 5 nH the bleed resistor's body
+       then sees hundreds of volts, its resistance turns negative, and the run
+       settles with ``rc`` near -1,700 V.
+     - The guard NMOS's drain junction and channel hold ``rc`` above about
+       -0.9 V, and the injection PMOS drain clamps it to the rail.
+     - strike_rc_low, strike_rc_high, powered_rc_low, powered_rc_high,
+       powered_coin_rc_low, powered_coin_rc_high
+   * - DR17
+     - minor
+     - Device probes do not survive extraction, and the pad current reaches
+       0.3 A at 1 ns by construction. The ladder's well junctions cannot be
+       reached from a leaf on the core's four ports.
+     - A 0 V source on the core's ``vss`` pin in ``shunt.spice`` carries the
+       turn-on figure. The ladder's inner nodes are ports of shunt_core, and
+       their junctions sit in the schematic-only leaf ladder_wells.
+     - the strike bench's ``on_ns``; LVS of shunt_core
+   * - DR18
+     - minor
+     - ``status`` reads high with ``vdd`` absent and ``vccd`` up, because the
+       unpowered rail inverter leaves the output PMOS gate at 0 V (1.8 V at
+       tt in the new block bench, before the fix).
+     - A rail-absent detector on ``vccd`` gates a NOR output stage low. It is
+       skewed well above the output stage so that ``status`` does not glitch
+       while the rail comes up.
+     - status_dead_rail at every corner and at -20 and 85 C
+   * - DR19
+     - minor
+     - The recovery bench fed 20 uA into the rail after its switch closed,
+       because the HBM capacitor stayed tied to its 2 kV source.
+     - The capacitor is charged by ``.ic`` behind the open switch.
+     - recovery and powered benches
+   * - FC4
+     - serious
+     - Idle current was set by sizes chosen for the strike alone: at tt the
+       stack drew 1.75 of 2.19 nA and the driver's 400 um stage-2 NMOS
+       0.26 nA.
+     - Bottom device at L = 0.8 um; the stage-2 NMOS at 300/1.0 um and the
+       last PMOS at 3,000 um, so each stage drives a fan-out of a few. The
+       ``baseline`` bench prints the idle current of a plain one-device clamp
+       sized for the same worst strike next to the clamp's.
+     - leak_typ, leak_hot; the stretch row baseline_ratio at tt and ff_hot
+   * - FC5
+     - minor
+     - The hold pair (28.5 pF a side, 28,200 um2 of MIM) does not fit over
+       the drawn core.
+     - The core's straps stay on met1 and met2, so the pair can later sit
+       over it on met3 and met4. Both areas are stated in the README.
+     - listed in ``signoff/pending`` until the floorplan
+   * - FC8
+     - minor
+     - Review budgets missed by the first cut: 11 ``det_n`` edges after an
+       unpowered strike, 6 ``status`` edges at the test release, turn-on
+       1.36 ns. The hold must not stop the test release.
+     - Settled by the hold and guard.
+     - the strike bench's ``det_n`` edges and ``on_ns``; test_pass and the
+       selftest bench's ``status`` edges

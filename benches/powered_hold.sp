@@ -1,0 +1,31 @@
+powered_hold: the hold through a 2 kV strike on a live rail, short run for mismatch
+.include $ROOT/cells/shunt.spice
+.include $ROOT/cells/esd_clamp.spice
+.param tstrike = 2u
+.param rfeed = 10
+.param lfeed = 1p
+
+.include $ROOT/benches/powered_network.spice
+
+.csparam supply_v = {vdd}
+.csparam t_strike = {tstrike}
+
+.option gmin=1e-15 method=gear
+.control
+save v(vdd) v(xdut.gate)
+
+* the hold ends within about 3 us of the strike, and the rail is back within 5 us
+let t_stop = t_strike + 8u
+tran 1n $&t_stop 0 5n
+meas tran m_peak_v max v(vdd) from=$&t_strike to=$&t_stop
+meas tran m_low_v min v(vdd) from=$&t_strike to=$&t_stop
+let gate_share = v(xdut.gate) / supply_v
+let t_release = t_strike + 50n
+meas tran m_release_s when gate_share=0.45 fall=1 from=$&t_release
+let hold_us = 1e6 * (m_release_s - t_strike)
+wrdata powered_hold_gate.txt gate_share
+echo "peak_v = $&m_peak_v"
+echo "low_v = $&m_low_v"
+echo "hold_us = $&hold_us"
+.endc
+.end
