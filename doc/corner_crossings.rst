@@ -184,6 +184,12 @@ Three results need a word.
   plan's first sizes (6,000/0.5 um twice, 18 pF a side), so its peak (up to
   6.11 V at ss_hot) is not the clamp's. The whole-clamp strike above is.
 
+One case from outside this run changed the rows. With the slow process on a
+3.6 V coin cell at 85 C the coin-cell strike on a live rail peaked at 6.14 V
+(one ``signoff sim`` run of the powered bench, shunt_core extracted), over the
+6.0 V budget and under the 7.0 V row, so the powered rows now run on 1.6 and
+3.6 V rails at every corner in CI.
+
 The strike with silicon's detector RC when hot (ff, 85 C, low passives, every
 detector resistor at 0.86 of its length) is a case of its own, ``make low_rc``
 (``benches/low_rc.toml``), held by its own rows. Its run released at 955 ns

@@ -198,24 +198,17 @@ recovered by gmin stepping and reached the same point, but the run carries
 an error. The bias bench now starts with gmin stepping (``noopiter``), which
 still ends at gmin 1e-15, and all 120 runs converge.
 
-Open items
-----------
+Re-fire and ringing of the bare detector
+----------------------------------------
 
-The following are budget misses of the review that no row catches yet. They
-stay on the pending list with their figures.
-
-- After a strike, ``det_n`` can fire again once it lets go (up to 11 edges at
-  ss_cold, 85 C). The HBM capacitor still stands a few volts above the rail at
-  release, so the rail charges back up and the detector capacitor lifts ``rc``
-  again. The peaks after release stay far below the first one.
-- In test mode the release step of the rail (0.36 A through the tester's
-  0.5 Ohm) lifts ``rc`` back over the detector threshold, so ``status`` gives
-  6 edges instead of 2. The sequencer still reads a clean fall.
-- A strike on a powered 3.3 V rail (recovery bench) peaks at 8.47 V at tt.
-  The first edge is not the problem. The detector capacitor sits charged to
-  the rail, so when the clamp pulls the rail back to 3.3 V, ``rc`` falls to 0
-  and the detector lets go with about 0.5 A still flowing. The peak is the
-  re-fire about 95 ns later.
+The first cut had a bare RC detector, and three failures came from it. After
+an unpowered strike ``det_n`` fired again once it let go (up to 11 edges at
+ss_cold, 85 C), because the HBM capacitor still stood a few volts above the
+rail. In test mode the rail's release step lifted ``rc`` back over the
+threshold, so ``status`` gave 6 edges. On a live 3.3 V rail the strike peaked
+at 8.47 V at tt, because ``rc`` fell with the rail once the clamp pulled it
+back, the detector let go with about 0.5 A flowing, and it fired again about
+95 ns later.
 
 A six-transistor Schmitt trigger in place of the detector inverter was tried
 on a scratch copy of rc_detect, through the whole-clamp benches at every
@@ -227,6 +220,11 @@ inverter, so it was not adopted. A strong pull-up feedback removed the test
 chatter (2 edges) but held ``det_n`` low up to about 1.2 V on the power-up
 ramp (4.9 mA at ff_hot) and did not release within 3 us at ff_hot, -20 C.
 Because the powered-rail peak comes from ``rc`` collapsing with the rail, a
-threshold on ``rc`` cannot cure it, with or without hysteresis. That fix needs
-a hold with its own time constant, such as a second RC or a latch on the
-driver.
+threshold on ``rc`` cannot cure it, with or without hysteresis. It needed a
+hold with its own time constant. The one-shot hold and the re-fire guard now
+in rc_detect settle all three: one ``det_n`` edge after an unpowered strike
+(strike bench, every corner but ff_hot at 85 C, where the drained rail keeps
+``det_n`` inside the counting band), two ``status`` edges at the test release
+(selftest bench, ss_cold at 3.3 V), and a live-rail peak of 5.33 V worst
+(powered bench, ff_hot at 85 C), all from the CI run with shunt_core
+extracted.

@@ -158,7 +158,8 @@ the specification's.
        ends by itself.
      - powered bench: rows powered_peak, powered_coin_peak,
        powered_gate_edges, powered_coin_gate_edges, powered_no_latch,
-       powered_coin_no_latch at every corner and at -20 and 85 C;
+       powered_coin_no_latch at every corner, at -20 and 85 C and on 1.6
+       and 3.6 V rails;
        powered_hold bench: the mismatch rows powered_hold_mismatch_peak and
        powered_hold_mismatch_edges (30 samples at tt)
    * - DR13

@@ -2,15 +2,18 @@
 
 A low-leakage supply-pad ESD power clamp for a SKY130 wearable patch. It holds a coin-cell rail of 1.6 to 3.6 V through a 2 kV human-body-model strike while leaking nanoamps, from -20 to 85 C. An RC detector sees the fast edge of a strike and, through a three-inverter driver, turns on a two-device stacked NMOS shunt built from g5v0d10v5 devices. At rest the top gate of the stack sits at half the rail, set by a ladder of long, minimum-width diode-connected NMOS in isolated p-wells, so that each device holds only half the rail from drain to gate (the GIDL-reduction technique of "45pW ESD Clamp Circuit for Ultra-Low Power Applications", Section II). A matched MIM pair keeps that bias during a strike on an unpowered chip. A level shifter lets a 1.8 V self-test sequencer fire the clamp, and a replica slice of the stack with a Schmitt trigger tells the sequencer that the stack conducted and then let go.
 
+The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for 1.6 to 3.7 us and always ends by itself. A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for a few hundred ns after release, so that the rail's return to its supply cannot fire it again. The same guard device clamps `rc` within a diode drop of `vss`.
+
 ```
  vdd ─┬──────────────┬──────────────────┬──────────────────────────────┐
       │              │                  │                              │
  ┌────┴──────┐ det_n ┌┴───────┐  gate   ┌┴──────────────────────────┐   │
  │ rc_detect ├──────►│ driver ├───┬────►│ shunt                     │   │
- └────▲──────┘       └────────┘   │     │  shunt_core: stack, ladder│   │
-      │ inj_n                     │     │  bias_caps: MIM pair      │   │
- ┌────┴────────┐                  │     └──────┬──────────────┬─────┘   │
- │ level_shift │◄── test          │        vss ┴         bias │         │
+ │ hold,guard│◄──────┤        │   │     │  shunt_core: stack, ladder│   │
+ └────▲──────┘fire,  └────────┘   │     │  ladder_wells, bias_caps  │   │
+      │ inj_n on_n                │     └──────┬──────────────┬─────┘   │
+ ┌────┴────────┐                  │        vss ┴         bias │         │
+ │ level_shift │◄── test          │                           │         │
  │ pull-downs  │◄── rst_n clk start                           │         │
  └─────────────┘       ▲          │     ┌──────────────┐      │         │
                  ┌─────┴──────────┴┐◄───┤ status_sense │◄─────┴─────────┘
@@ -21,30 +24,78 @@ A low-leakage supply-pad ESD power clamp for a SKY130 wearable patch. It holds a
 
 ## Results
 
-Figures from `signoff run signoff/esd_clamp.toml` (the run that `make test` makes), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
+Figures from one run of `.ci/run` on a clean clone of this checkout (8 cores, 8 min 18 s in all), which builds the layout and runs `signoff run` on `signoff/shunt_core.toml` and then on `signoff/esd_clamp.toml`. In every whole-clamp figure shunt_core (the stack and its bias ladder) is its netlist extracted from the drawn layout, and every other block is its schematic with estimated wire loads. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
 
-| Row | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| leak_typ: rail current, 3.3 V, 27 C, typical | at most 5 nA | 2.19 nA | tt | schematic |
-| leak_hot: rail current, 3.6 V, 85 C, fast | at most 500 nA | 162 nA | ff_hot | schematic |
-| strike_peak: peak rail, 2 kV HBM, unpowered rail | at most 7.0 V | 5.30 V | ss_cold, 85 C | schematic |
-| function_typ: the same at typical | at most 7.0 V | 4.94 V | tt | schematic |
-| ramp_current: peak shunt current, 0 to 3.6 V in 20 us | at most 2 mA | 0.30 mA | ff_hot, 85 C | schematic |
-| bias_window: bias node, 2.5 to 3.6 V, 0 to 85 C, 30 mismatch samples | 40 to 60% | 49.27 to 50.75% (3 sigma) | ss_cold, 85 C, 2.5 V | schematic |
-| bias_startup: bias node 100 us after power-up | 40 to 60% | 47.9% | ss_cold, -20 C | schematic |
-| test_current: shunt current in test mode, 3.3 V, slow, -20 C | at least 20 mA | 357 mA | ss_cold, 3.3 V | schematic |
-| test_pass: sequencer reports pass | 1 | 1 | ss_cold, 3.3 V | schematic, RTL in d_cosim |
-| model_agreement: model against transistors, strike peak | within 0.3 V | no bench yet | | |
-| seq_bench, seq_reset: sequencer testbench and reset test | 0 | no bench yet | | |
-| seq_setup_slack, seq_hold_slack, seq_route: sequencer flow | 0 or more, 0 | no bench yet | | |
-| gidl_ratio (stretch): leakage below one plain shunt | at least 5 | 1.74 | tt, 3.6 V, 85 C | schematic |
-| bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 49.99% | tt, 3.3 V | schematic |
-| standby_logic_current (own): `vccd` current, tester pins open | at most 5 nA | 0.22 nA | ff_hot | schematic |
-| standby_open_pins (own): open pin with 10 nA of pad leakage | at most 0.1 V | 5.8 mV | ss_cold | schematic |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| leak_typ: rail current, 3.3 V, 27 C, typical | at most 5 nA | 1.14 nA | tt |
+| leak_hot: rail current, 3.6 V, 85 C, fast | at most 500 nA | 63.2 nA | ff_hot |
+| strike_peak: peak rail, 2 kV HBM, unpowered rail | at most 7.0 V | 5.93 V | ss_cold, 85 C |
+| function_typ: the same at typical | at most 7.0 V | 5.42 V | tt |
+| ramp_current: peak shunt current, 0 to 3.6 V in 20 us | at most 2 mA | 0.017 mA | ff_hot, 85 C |
+| bias_window: bias node, 2.5 to 3.6 V, 0 to 85 C, 30 mismatch samples | 40 to 60% | 49.50 to 50.55% (3 sigma) | ss_cold, 85 C, 2.5 V |
+| bias_startup: bias node 100 us after power-up | 40 to 60% | 48.3% | ss_cold, -20 C |
+| test_current: shunt current in test mode, 3.3 V, slow, -20 C | at least 20 mA | 318 mA | ss_cold, 3.3 V |
+| test_pass: sequencer reports pass | 1 | 1 | ss_cold, 3.3 V, RTL in d_cosim |
+| model_agreement: model against transistors, strike peak | within 0.3 V | no bench yet | |
+| seq_bench, seq_reset: sequencer testbench and reset test | 0 | no bench yet | |
+| seq_setup_slack, seq_hold_slack, seq_route: sequencer flow | 0 or more, 0 | no bench yet | |
+| gidl_ratio (stretch): leakage below one device of the bottom device's size | at least 5 | 1.03 | tt, 3.6 V, 85 C |
+| bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 53.3% | tt, 3.3 V |
 
-The figures come from one run of `.ci/run` on a clean clone of this checkout, 8 cores, 33 s in all. The gidl_ratio lands near the 2.5 that the kit models allow, because their idle current is subthreshold conduction and not GIDL. The last two rows belong to this project and guard the standby case of the open tester pins.
+The drawn core on its own (`signoff/shunt_core.toml`, kind analog) gives SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match in netgen (8 devices, 8 ports), 4.2 pF of extracted wiring, and core_bias_window at 49.32 to 50.73% (3 sigma of 30 samples, worst at tt, 85 C, 2.5 V) on the extracted netlist.
 
-The rows without a figure have no bench yet. They, the missed stretch row and the review budgets that are still missed are listed in `signoff/pending` with their reasons. CI prints that list.
+The project's own rows cover what the locked limits do not: the strike on a live rail, the detector node's excursion, the status sense with the rail absent, the replica's mismatch and the standby case of the open tester pins. Each is held at every corner and at -20 and 85 C unless the table says otherwise, and the powered rows also on 1.6 and 3.6 V rails, since the coin cell may sit anywhere in that range at any process.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| powered_peak: 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.33 V | ff_hot, 85 C |
+| powered_coin_peak: the same through a coin cell's 20 Ohm and 5 nH | at most 7.0 V | 5.88 V | ff_hot, 85 C |
+| powered_gate_edges, powered_coin_gate_edges: bottom gate edges | at most 2 | 2 | every run |
+| powered_no_latch, powered_coin_no_latch: clamp current 100 us after, less twice idle | at most 5 nA | 2.56 nA | ss_cold, -20 C |
+| powered_hold_mismatch_peak, _edges: short powered run, 30 samples at tt | 7.0 V, 2 | 5.09 V, 2 | tt |
+| strike_rc_low, powered_rc_low, powered_coin_rc_low: lowest `rc` | at least -1 V | -0.83 V | coin feed, ff_hot, -20 C |
+| strike_rc_high, powered_rc_high, powered_coin_rc_high: `rc` below the rail | at least -1 V | 0.00 V (never above the rail) | unpowered strike |
+| status_dead_rail: `status` with `vdd` absent or ramping, `vccd` up | at most 0.1 V | 35 mV | ss_cold, -20 C |
+| status_trip_current: stack current at which `status` rises, 30 samples | 40 to 160 mA | 87.7 to 94.8 mA (3 sigma) | tt |
+| standby_logic_current: `vccd` current, tester pins open | at most 5 nA | 0.22 nA | ff_hot |
+| standby_open_pins: open pin with 10 nA of pad leakage | at most 0.1 V | 5.8 mV | ss_cold |
+
+On a live rail the held clamp pulls the rail below its supply (lowest 2.08 V on a 3.6 V coin cell at ff_hot, 85 C), and the rail is back within 5% of its supply 4.2 us after the strike at worst (ff_hot, 85 C, 10 Ohm feed). The turn-on, read at the core's ground pin, is 0.83 to 0.90 ns to 0.3 A. After an unpowered strike the detector lets go once, with at most 0.63 mA still flowing (ss_cold, 85 C). At ff_hot, 85 C the bench counts no `det_n` edge, because the rail has drained to 0.6 V by the release at 2.43 us and `det_n`, which follows it, stays inside the counting band. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`: 955 ns at 2.1 mA, one edge, peak 5.64 V. The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`.
+
+### Idle current by block
+
+The `idle_split` bench puts each block on its own 0 V sense source from the rail and takes the operating point with the logic supply up and the sequencer in reset (`signoff sim signoff/esd_clamp.toml idle_split --corner tt,ff_hot`, shunt_core extracted). No row reads it, so CI does not run it.
+
+| Block | tt, 3.3 V, 27 C | ff_hot, 3.6 V, 85 C |
+|---|---|---|
+| shunt (stack, ladder, well junctions) | 1.034 nA | 55.2 nA |
+| rc_detect | 0.048 nA | 3.46 nA |
+| driver | 0.041 nA | 3.60 nA |
+| status_sense | 0.010 nA | 0.61 nA |
+| level_shift | 0.004 nA | 0.29 nA |
+| total | 1.138 nA | 63.2 nA |
+
+Against the budgets of 1.2 nA at tt and 80 nA at ff_hot, only the share outside the stack, ladder and driver misses its own 0.05 nA at tt (0.062 nA, most of it the 50 um detector pull-down), which `signoff/pending` lists.
+
+### What the stack buys
+
+The `baseline` bench builds a plain RC clamp from the same detector and driver with one nfet_g5v0d10v5 (1,800/0.5 um, drawn one instance a finger like the extracted stack) sized so that its worst unpowered strike peak equals the stack's (5.93 V at ss_cold, 85 C), and prints both idle currents from the same run.
+
+| Corner | Plain clamp | esd_clamp | Ratio |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 1.24 nA | 1.13 nA | 1.10 |
+| ff_hot, 3.6 V, 85 C | 94.7 nA | 63.2 nA | 1.50 |
+
+In the kit's models a g5v0d10v5 NMOS idles by subthreshold conduction, not GIDL, and that current falls only about 2.5 times from the full rail to the stack's drain voltage near 1 V. The ladder, driver and detector then add to the stack's own share. So the stack wins by 1.1 times at tt and 1.5 times at ff_hot here, far from the fivefold of the stretch row. In silicon, where GIDL dominates when warm, the gain should be larger, but no figure here shows that.
+
+### Area
+
+The drawn core (`layout/shunt_core.py`) is 322.39 by 77.50 um, 24,985 um2: the stack as two rows of 25 um fingers (360 for the top device, 240 for the bottom) under met1 and met2 straps sized for 36 mA per um of width, a guard ring, and the ladder of six rungs and two dummies, each rung in its own p-well inside one deep n-well. The MIM hold pair is 28.5 pF a side, 36 units of 28 by 28 um, or 28,224 um2 of MIM before spacing. It does not yet fit over the core on met3 and met4, which is listed in `signoff/pending` until the top level is drawn.
+
+![shunt_core layout](doc/shunt_core_layout.png)
+
+Magic's sky130 rules extract no p-well to deep n-well diode and no substrate to deep n-well diode outside a photodiode. We keep those junctions in every whole-clamp run this way: the ladder's inner nodes are ports of shunt_core (labelled on metal), and the junctions sit in `cells/ladder_wells.spice`, a schematic-only leaf that `cells/shunt.spice` hangs on those ports.
 
 ## Pins
 
@@ -52,9 +103,9 @@ The rows without a figure have no bench yet. They, the missed stretch row and th
 |---|---|---|
 | `vdd`, `vss` | rail, 1.6 to 3.6 V | protected rail and its ground |
 | `vccd` | logic, 1.62 to 1.98 V | supply of the sequencer and of the logic side of the level shifter and status sense; may be absent while `vdd` is up |
-| `test` | logic, in | high fires the clamp through the level shifter (0.36 A from a 3.3 V tester rail at ss, -20 C) |
+| `test` | logic, in | high fires the clamp through the level shifter (0.32 A from a 3.3 V tester rail at ss, -20 C, 0.41 A at the first edge) |
 | `rst_n`, `clk`, `start` | logic, in | sequencer pins from the tester, each held low inside the IP by a weak pull-down gated by `vccd` |
-| `status` | logic, out | high while the replica slice conducts, 0 when `vccd` is absent |
+| `status` | logic, out | high while the replica slice conducts; low when `vdd` is absent or coming up, and 0 when `vccd` is absent |
 
 The sequencer `clamp_selftest` (rtl/) raises `test` on a rising `start`, checks that `status` rises within 4 cycles and stays for 4, drops `test`, and passes if `status` falls within 20 cycles of a 1 MHz clock. Its verdict is held on `done` and `pass`.
 
@@ -62,17 +113,21 @@ The sequencer `clamp_selftest` (rtl/) raises `test` on a rising `start`, checks 
 
 The project needs, on the machine:
 
-- `signoff`, the sign-off command, which runs every bench at every corner and holds each figure to the limits in `signoff/esd_clamp.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+- `signoff`, the sign-off command, which runs every bench at every corner and holds each figure to the limits in `signoff/esd_clamp.limits.toml` and `signoff/shunt_core.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with XSPICE `d_cosim`, and Icarus Verilog 13, for the self-test run.
+- Magic, netgen and KLayout, which signoff runs for DRC, LVS and extraction of the drawn core, and a Python with the `klayout` module (`$PYTHON_EXE`; `.ci/run` installs the module from PyPI where no such Python is found) for the layout script.
 - The sky130A PDK under `$PDK_ROOT`.
-- Python 3 for the figure script and its tests.
+- Python 3 for the figure scripts and their tests.
 
 ## Use
 
 ```
-make sim     # the strike bench at the typical corner
-make test    # what CI runs: unit tests, the whole sign-off run, the pending list
+make layout     # build/gds/shunt_core.gds and doc/shunt_core_layout.png
+make sim        # the strike bench at the typical corner
+make test       # what CI runs: unit tests, the layout, both sign-off runs, the pending list
 make bench BENCH=leak CORNER=ff_hot
+make crossings  # block and whole-clamp benches at the corner crossings, outside CI (about 7 minutes)
+make low_rc     # the unpowered strike with silicon's detector RC when hot, outside CI
 ```
 
-Benches are plain ngspice decks in `benches/` (whole clamp) and `benches/blocks/` (one block each, run while designing). `benches/figures.py` gives the figures that plain `.meas` cannot (edge counts and the worst of several runs), and `tests/` holds its tests. The design review is in `doc/design_review.rst`, and the failures met while designing are in `doc/design_notes.rst`.
+Benches are plain ngspice decks in `benches/` (whole clamp) and `benches/blocks/` (one block each, run while designing). `benches/figures.py` gives the figures that plain `.meas` cannot (edge counts and the worst of several runs), and `tests/` holds its tests. `benches/baseline_clamp.spice` is typed out by `benches/baseline_clamp.py`. The design review is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the corner crossings are in `doc/corner_crossings.rst`. The planted faults are `tests/faults/bias_to_vss.patch` (the bias pins tied to `vss`, caught by test_pass) and `tests/faults/ladder_tap_contact.patch` (the ladder's well-tap contact left out of the layout, caught by LVS).
