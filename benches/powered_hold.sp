@@ -12,7 +12,7 @@ powered_hold: the hold through a 2 kV strike on a live rail, short run for misma
 
 .option gmin=1e-15 method=gear
 .control
-save v(vdd) v(xdut.gate)
+save v(vdd) v(xdut.gate) v(xdut.xdetect.rc)
 
 * the hold ends within about 3 us of the strike, and the rail is back within 5 us
 let t_stop = t_strike + 8u
@@ -27,5 +27,9 @@ wrdata powered_hold_gate.txt gate_share
 echo "peak_v = $&m_peak_v"
 echo "low_v = $&m_low_v"
 echo "hold_us = $&hold_us"
+meas tran m_rc_min min v(xdut.xdetect.rc)
+meas tran m_rc_max max v(xdut.xdetect.rc)
+echo "rc_min_v = $&m_rc_min"
+echo "rc_max_v = $&m_rc_max"
 .endc
 .end

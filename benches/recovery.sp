@@ -22,7 +22,7 @@ xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 .option gmin=1e-15
 .control
-save v(vdd) v(xdut.bias) v(hv)
+save v(vdd) v(xdut.bias) v(hv) v(xdut.xdetect.rc)
 * steps of at most 100 ns once the strike has passed
 tran 1n 1.2m 0 100n
 meas tran m_peak_v max v(vdd) from=10u to=20u
@@ -34,5 +34,9 @@ let bias_before_pct = 100 * m_bias_start / m_rail_end
 echo "bias_pct = $&bias_pct"
 echo "bias_before_pct = $&bias_before_pct"
 echo "peak_v = $&m_peak_v"
+meas tran m_rc_min min v(xdut.xdetect.rc)
+meas tran m_rc_max max v(xdut.xdetect.rc)
+echo "rc_min_v = $&m_rc_min"
+echo "rc_max_v = $&m_rc_max"
 .endc
 .end
