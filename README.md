@@ -24,7 +24,7 @@ The patch's coin cell is always in place, so most strikes in the field land on a
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of this checkout (8 cores, 8 min 18 s in all), which builds the layout and runs `signoff run` on `signoff/shunt_core.toml` and then on `signoff/esd_clamp.toml`. In every whole-clamp figure shunt_core (the stack and its bias ladder) is its netlist extracted from the drawn layout, and every other block is its schematic with estimated wire loads. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
+Figures from one run of `.ci/run` on a clean clone of this checkout with nothing beside it and an empty HOME (8 cores, 11 min 9 s in all), which builds the layout and runs `signoff run` on `signoff/shunt_core.toml` and then on `signoff/esd_clamp.toml`. In every whole-clamp figure shunt_core (the stack and its bias ladder) is its netlist extracted from the drawn layout, and every other block is its schematic with estimated wire loads. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -49,19 +49,19 @@ The project's own rows cover what the locked limits do not: the strike on a live
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| powered_peak: 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.33 V | ff_hot, 85 C |
-| powered_coin_peak: the same through a coin cell's 20 Ohm and 5 nH | at most 7.0 V | 5.88 V | ff_hot, 85 C |
+| powered_peak: 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.52 V | ss_cold, 85 C, 3.6 V rail |
+| powered_coin_peak: the same through a coin cell's 20 Ohm and 5 nH | at most 7.0 V | 6.14 V | ss_cold, 85 C, 3.6 V rail |
 | powered_gate_edges, powered_coin_gate_edges: bottom gate edges | at most 2 | 2 | every run |
-| powered_no_latch, powered_coin_no_latch: clamp current 100 us after, less twice idle | at most 5 nA | 2.56 nA | ss_cold, -20 C |
+| powered_no_latch, powered_coin_no_latch: clamp current 100 us after, less twice idle | at most 5 nA | 2.56 nA | ss_cold, -20 C, 1.6 V rail |
 | powered_hold_mismatch_peak, _edges: short powered run, 30 samples at tt | 7.0 V, 2 | 5.09 V, 2 | tt |
-| strike_rc_low, powered_rc_low, powered_coin_rc_low: lowest `rc` | at least -1 V | -0.83 V | coin feed, ff_hot, -20 C |
+| strike_rc_low, powered_rc_low, powered_coin_rc_low: lowest `rc` | at least -1 V | -0.83 V | coin feed, ff_hot, -20 C, 3.6 V rail |
 | strike_rc_high, powered_rc_high, powered_coin_rc_high: `rc` below the rail | at least -1 V | 0.00 V (never above the rail) | unpowered strike |
 | status_dead_rail: `status` with `vdd` absent or ramping, `vccd` up | at most 0.1 V | 35 mV | ss_cold, -20 C |
 | status_trip_current: stack current at which `status` rises, 30 samples | 40 to 160 mA | 87.7 to 94.8 mA (3 sigma) | tt |
 | standby_logic_current: `vccd` current, tester pins open | at most 5 nA | 0.22 nA | ff_hot |
 | standby_open_pins: open pin with 10 nA of pad leakage | at most 0.1 V | 5.8 mV | ss_cold |
 
-On a live rail the held clamp pulls the rail below its supply (lowest 2.08 V on a 3.6 V coin cell at ff_hot, 85 C), and the rail is back within 5% of its supply 4.2 us after the strike at worst (ff_hot, 85 C, 10 Ohm feed). The turn-on, read at the core's ground pin, is 0.83 to 0.90 ns to 0.3 A. After an unpowered strike the detector lets go once, with at most 0.63 mA still flowing (ss_cold, 85 C). At ff_hot, 85 C the bench counts no `det_n` edge, because the rail has drained to 0.6 V by the release at 2.43 us and `det_n`, which follows it, stays inside the counting band. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`: 955 ns at 2.1 mA, one edge, peak 5.64 V. The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`.
+On a live rail the held clamp pulls the rail below its supply (lowest 2.08 V on a 3.6 V coin cell and 1.46 V on a 1.6 V one, both at ff_hot, 85 C), and the rail is back within 5% of its supply 4.2 us after the strike at worst (ff_hot, 85 C, 3.6 V, 10 Ohm feed). The coin-cell peak of 6.14 V misses the 6.0 V budget of the design review, though not the row, and is listed in `signoff/pending`. The turn-on, read at the core's ground pin, is 0.83 to 0.90 ns to 0.3 A. After an unpowered strike the detector lets go once, with at most 0.63 mA still flowing (ss_cold, 85 C). At ff_hot, 85 C the bench counts no `det_n` edge, because the rail has drained to 0.6 V by the release at 2.43 us and `det_n`, which follows it, stays inside the counting band. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`: 955 ns at 2.1 mA, one edge, peak 5.64 V. The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`.
 
 ### Idle current by block
 
