@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := rtl/clamp_selftest.sv
 COSIM := build/rtl/clamp_selftest.vvp
 
-.PHONY: all rtl sim unit test bench layout crossings low_rc clean
+.PHONY: all rtl sim unit test bench layout crossings low_rc schematic datasheet clean
 
 all: rtl layout
 
@@ -29,7 +29,7 @@ layout:
 	$${PYTHON_EXE:-python3} layout/shunt_core.py
 
 unit:
-	$(PYTHON) tests/test_figures.py
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # both configurations run whole, even when the first fails
 test: rtl unit layout
@@ -56,6 +56,18 @@ low_rc: rtl layout
 	sed '/res_xhigh_po/ s/ l=34$$/ l=29.24/' cells/rc_detect.spice > build/low_rc/rc_detect.spice
 	test $$(grep -c res_xhigh_po cells/rc_detect.spice) -eq $$(grep -c 'l=29.24$$' build/low_rc/rc_detect.spice)
 	signoff sim benches/low_rc.toml strike --corner ff_hot_low_rc --out build/signoff/low_rc
+
+# every row's bench on the schematics, for the datasheet's side-by-side columns, outside CI
+ROW_BENCHES := strike ramp leak bias startup selftest gidl recovery powered powered_hold baseline \
+	status_sense_dead_rail status_sense_stack model
+schematic: rtl layout
+	signoff sim $(CONFIG) $(ROW_BENCHES) --schematic --out build/signoff/esd_clamp_schematic
+	signoff sim $(CORE_CONFIG) core_bias --schematic --out build/signoff/shunt_core_schematic
+
+# doc/datasheet_table.rst and doc/plots/ from the run folders of `make test` and `make schematic`;
+# matplotlib is Debian's python3-matplotlib, so this runs the system Python
+datasheet:
+	/usr/bin/python3 doc/datasheet.py
 
 clean:
 	rm -rf build

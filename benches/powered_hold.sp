@@ -16,7 +16,9 @@ save v(vdd) v(xdut.gate) v(xdut.xdetect.rc)
 
 * the hold ends within about 3 us of the strike, and the rail is back within 5 us
 let t_stop = t_strike + 8u
-tran 1n $&t_stop 0 5n
+* A 2 ns maximum step, because at 5 ns one mismatch sample of the schematic stopped
+* with a time step too small at the release.
+tran 1n $&t_stop 0 2n
 meas tran m_peak_v max v(vdd) from=$&t_strike to=$&t_stop
 meas tran m_low_v min v(vdd) from=$&t_strike to=$&t_stop
 let gate_share = v(xdut.gate) / supply_v

@@ -39,6 +39,14 @@ xdut vdd 0 vccd test rst_n clk start status esd_clamp
 save v(vdd) v(logic) i(vsupply) v(test) v(status) v(done) v(pass)
 tran 10n 45u 0 20n
 
+* waveforms for the datasheet, written before the figures below reuse the name pass
+let rail_ma = -1e3 * i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata selftest_wave.txt rail_ma v(vdd) v(test) v(status) v(done) v(pass)
+unset wr_singlescale
+unset wr_vecnames
+
 let logic_v = v(logic)[0]
 let half = logic_v / 2
 meas tran m_test_up when v(test)=half rise=1
@@ -65,6 +73,7 @@ end
 
 let status_share = v(status) / logic_v
 wrdata selftest_status.txt status_share
+
 
 echo "shunt_ma = $&shunt_ma"
 echo "pass = $&pass"

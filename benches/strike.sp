@@ -42,6 +42,13 @@ let release_ns = m_release_s * 1e9
 
 wrdata strike_det.txt det_rel
 
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata strike_wave.txt v(vdd) i(vsense) v(xdut.gate) v(xdut.bias)
+unset wr_singlescale
+unset wr_vecnames
+
 meas tran m_rc_min min v(xdut.xdetect.rc)
 meas tran m_rc_max max v(xdut.xdetect.rc)
 let rc_below = v(vdd) - v(xdut.xdetect.rc)

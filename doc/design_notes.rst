@@ -228,3 +228,15 @@ in rc_detect settle all three: one ``det_n`` edge after an unpowered strike
 (selftest bench, ss_cold at 3.3 V), and a live-rail peak of 5.33 V worst
 (powered bench, ff_hot at 85 C), all from the CI run with shunt_core
 extracted.
+
+Mismatch sample stopped in the short powered deck
+-------------------------------------------------
+
+Run on the schematics for the datasheet (``signoff sim`` with
+``--schematic``), the short powered deck stopped in one of its 30 mismatch
+samples (tt, sample 4) with a time step too small at the release, 4.82 us
+into the run, on an inner source node of the status sense's rail inverter.
+The extracted core had passed all 30 in CI. With a 2 ns maximum step in place
+of 5 ns, Gear integration kept, all 30 schematic samples ran, with peaks of
+5.079 to 5.084 V and two gate edges each. Trapezoidal integration also ran
+all 30, but read the peak about 15 mV lower than Gear, so it was not adopted.
