@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := rtl/clamp_selftest.sv
 COSIM := build/rtl/clamp_selftest.vvp
 
-.PHONY: all rtl sim unit test bench layout crossings low_rc schematic datasheet clean
+.PHONY: all rtl sim unit test bench layout crossings low_rc schematic datasheet flow selftest_gates clean
 
 all: rtl layout
 
@@ -68,6 +68,21 @@ schematic: rtl layout
 # matplotlib is Debian's python3-matplotlib, so this runs the system Python
 datasheet:
 	/usr/bin/python3 doc/datasheet.py
+
+# routed sequencer in build/flow, about 90 s
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+FLOW_RESULTS := build/flow/results/sky130hd/clamp_selftest/base
+GATES := build/flow/clamp_selftest.spice
+flow:
+	flow/run_flow.sh build/flow
+
+$(GATES): $(RTL) flow/config.mk flow/constraint.sdc flow/sta.tcl flow/netlist_to_spice.py
+	flow/run_flow.sh build/flow
+	$(PYTHON) flow/netlist_to_spice.py $(FLOW_RESULTS)/6_final.v $(KIT_CELLS) $@
+
+# self-test on the routed gates at ss_cold, outside CI (about 10 minutes)
+selftest_gates: layout $(GATES)
+	signoff sim $(CONFIG) selftest_gates --corner ss_cold --at vdd=3.3 -j 2 --out build/signoff/selftest_gates
 
 clean:
 	rm -rf build
