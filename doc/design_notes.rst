@@ -240,3 +240,92 @@ The extracted core had passed all 30 in CI. With a 2 ns maximum step in place
 of 5 ns, Gear integration kept, all 30 schematic samples ran, with peaks of
 5.079 to 5.084 V and two gate edges each. Trapezoidal integration also ran
 all 30, but read the peak about 15 mV lower than Gear, so it was not adopted.
+
+Model: turn-on without the gate charge
+--------------------------------------
+
+The model's first cut overshot to 4.95 V at 0.85 ns of the strike, where the
+transistors reach 3.78 V. The bottom gate (about 15.7 pF) is charged from the
+rail through the driver, and that charge is what turns the rail round before
+the stack conducts. The model now draws the gate charge from the rail, and
+times the gate's rise from 30% to 90% of the rail, because the unpowered gate
+already sits at about a fifth of the rail by coupling.
+
+Model: false re-trigger in the extraction deck
+----------------------------------------------
+
+The powered test-pulse deck of the extraction, at a 20 ns maximum step and
+default tolerances, crossed the hold's regenerative release in 4 ns steps at
+ff_hot. The gate dipped only to 83% of the rail, and the loop through
+``on_n`` and the hold fired the hold again, so the clamp stayed on for a
+second hold. At a 0.5 or 2 ns step, or with reltol at 1e-4, it lets go
+cleanly. The deck now runs at reltol 1e-4, and the extraction fails if the
+gate does not stay low after the release. Any bench that crosses the release
+with a coarse step can show the same false re-trigger.
+
+Model: re-fire at the test release
+----------------------------------
+
+Through the 0.5 Ohm tester feed, the rail steps back up by about 0.16 V when
+the clamp lets go. The model's detector node followed that step past its trip
+and fired again 3 ns later, so ``status`` rose twice, where the transistors
+give one edge each way. The model now carries the circuit's re-fire guard
+(``guard_s``, taken from the clear one-shot), which holds the detector node at
+``vss`` after each release. The testbench's good-clamp cases check one
+``status`` edge each way.
+
+Model: idle operating point at ss_cold
+--------------------------------------
+
+At ss, -20 C the whole clamp's operating point gives 9 to 38 pA, not monotonic
+from 1.6 to 3.6 V, and with abstol at 1e-16 and reltol at 1e-5 it found a
+false point of tens of microamps. The extraction keeps the default tolerances
+with gmin at 1e-15 and rejects any point where ``rc``, ``bias`` or ``gate``
+lies outside the rails.
+
+Sequencer: release passed on one low sample
+-------------------------------------------
+
+The first FALL state passed on the first low sample of ``status``. A clamp
+whose release fires the detector again, the cycling that the re-fire guard
+prevents, shows as ``status`` falling for about a microsecond and rising for
+another hold. The testbench's ``refire`` case gave pass 3 cycles after
+``test`` dropped. FALL now passes only once ``status`` has stayed low for
+three cycles (``QUIET_CYCLES``), and fails if it is high when the 20-cycle
+budget has run out.
+
+Testbench traps in Icarus
+-------------------------
+
+Icarus 13 compares strings in a ``case`` statement wrongly. It prints
+``VVP ERROR: %cmp/u operand width mismatch``, matches no branch, and vvp still
+exits 0, so a bench can look clean with none of its cases run. The testbench
+chooses its case with an ``if`` chain, and ``tb/seqbench.py`` counts any
+``VVP ERROR`` or ``FATAL`` line as a crash. ``$isunknown`` on a concatenation
+returned 1 with every bit known, so the first reset test counted 409 unknowns
+on clean RTL. It now reduces a declared vector with XOR and compares against
+X. A reset driven low at time 0 can race the first evaluation of the flops, so
+the reset test drives it low at 1 ns with the clock stopped.
+
+Kit flip-flops in ngspice
+-------------------------
+
+The routed sequencer on the kit's transistor-level cells gave a wrong sequence
+at ss, -20 C and 1.62 V under default settings. Masters flipped at a sharp
+clock edge, the synchronisers passed two stages in one cycle, and ``pass``
+read 0. The kit's cell netlists carry no junction or wiring capacitance, and
+at the default reltol ngspice steps over their internal edges. A six-flop
+chain behind ``clkbuf_8`` showed the same, and Gear alone did not cure it.
+The gate-level deck runs at reltol 1e-4 with Gear, which gives the RTL's
+sequence cycle for cycle.
+
+Flow report traps
+-----------------
+
+OpenSTA's ``check_setup`` returns 1 when it finds nothing wrong, so a test
+written as ``if {$problems}`` fires on a clean design. The flow's route DRC
+and antenna reports are empty files when clean, so the bench checks each
+report's count against the router's last violation count and the last
+ANT-0002 line of the route log. At 1.6 V the ss cells are slower for setup at
+-40 C than at 100 C (0.36 ns on a 66 ns slack), so the flow's slow corner is
+not the slowest one for setup.

@@ -1,8 +1,10 @@
 # esd_clamp
 
-A low-leakage supply-pad ESD power clamp for a SKY130 wearable patch. It holds a coin-cell rail of 1.6 to 3.6 V through a 2 kV human-body-model strike while leaking nanoamps, from -20 to 85 C. An RC detector sees the fast edge of a strike and, through a three-inverter driver, turns on a two-device stacked NMOS shunt built from g5v0d10v5 devices. At rest the top gate of the stack sits at half the rail, set by a ladder of long, minimum-width diode-connected NMOS in isolated p-wells, so that each device holds only half the rail from drain to gate (the GIDL-reduction technique of "45pW ESD Clamp Circuit for Ultra-Low Power Applications", Section II). A matched MIM pair keeps that bias during a strike on an unpowered chip. A level shifter lets a 1.8 V self-test sequencer fire the clamp, and a replica slice of the stack with a Schmitt trigger tells the sequencer that the stack conducted and then let go.
+A low-leakage supply-pad ESD power clamp for a SKY130 wearable patch. It holds a coin-cell rail of 1.6 to 3.6 V through a 2 kV human-body-model strike while leaking nanoamps, from -20 to 85 C. An RC detector sees the fast edge of a strike and, through a three-inverter driver, turns on a two-device stacked NMOS shunt built from g5v0d10v5 devices. At rest the top gate of the stack sits at half the rail, set by a ladder of long, minimum-width diode-connected NMOS in isolated p-wells, so that each device holds only half the rail from drain to gate (the GIDL-reduction technique of "45pW ESD Clamp Circuit for Ultra-Low Power Applications", Section II). A matched MIM pair keeps that bias during a strike on an unpowered chip. A level shifter lets a 1.8 V self-test sequencer fire the clamp, and a replica slice of the stack with a Schmitt trigger tells the sequencer that the stack conducted and then let go. A real-number SystemVerilog model of the clamp, with its parameters taken from block benches at each corner, serves system simulation and the sequencer's testbench.
 
-The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for 1.6 to 3.7 us and always ends by itself. A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for a few hundred ns after release, so that the rail's return to its supply cannot fire it again. The same guard device clamps `rc` within a diode drop of `vss`.
+The user's description, with the electrical table over the corners (schematic and extracted side by side) and the main curves, is the datasheet, `doc/datasheet.rst`.
+
+The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for a few microseconds and always ends by itself (HOLD_FIGURES). A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for a few hundred ns after release, so that the rail's return to its supply cannot fire it again. The same guard device clamps `rc` within a diode drop of `vss`.
 
 ```
  vdd ─┬──────────────┬──────────────────┬──────────────────────────────┐
@@ -37,9 +39,11 @@ Figures from one run of `.ci/run` on a clean clone of this checkout with nothing
 | bias_startup: bias node 100 us after power-up | 40 to 60% | 48.3% | ss_cold, -20 C |
 | test_current: shunt current in test mode, 3.3 V, slow, -20 C | at least 20 mA | 318 mA | ss_cold, 3.3 V |
 | test_pass: sequencer reports pass | 1 | 1 | ss_cold, 3.3 V, RTL in d_cosim |
-| model_agreement: model against transistors, strike peak | within 0.3 V | no bench yet | |
-| seq_bench, seq_reset: sequencer testbench and reset test | 0 | no bench yet | |
-| seq_setup_slack, seq_hold_slack, seq_route: sequencer flow | 0 or more, 0 | no bench yet | |
+| model_agreement: model against transistors, strike peak | within 0.3 V | MODEL_AGREEMENT | MODEL_WHERE |
+| seq_bench: failed checks of the sequencer testbench around the model | 0 | SEQ_BENCH | model with tt parameters |
+| seq_reset: unknown outputs after reset, in Icarus | 0 | SEQ_RESET | |
+| seq_setup_slack, seq_hold_slack: routed sequencer, slow and fast, 5% derate | 0 ns or more | SEQ_SLACK | routed layout |
+| seq_route: routing DRC and antenna violations | 0 | SEQ_ROUTE | routed layout |
 | gidl_ratio (stretch): leakage below one device of the bottom device's size | at least 5 | 1.03 | tt, 3.6 V, 85 C |
 | bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 53.3% | tt, 3.3 V |
 
@@ -107,7 +111,15 @@ Magic's sky130 rules extract no p-well to deep n-well diode and no substrate to 
 | `rst_n`, `clk`, `start` | logic, in | sequencer pins from the tester, each held low inside the IP by a weak pull-down gated by `vccd` |
 | `status` | logic, out | high while the replica slice conducts; low when `vdd` is absent or coming up, and 0 when `vccd` is absent |
 
-The sequencer `clamp_selftest` (rtl/) raises `test` on a rising `start`, checks that `status` rises within 4 cycles and stays for 4, drops `test`, and passes if `status` falls within 20 cycles of a 1 MHz clock. Its verdict is held on `done` and `pass`.
+The sequencer `clamp_selftest` (rtl/) raises `test` on a rising `start`, checks that `status` rises within 4 cycles and stays for 4, drops `test`, and passes if `status` falls within 20 cycles of a 1 MHz clock and then stays low for 3. Its verdict is held on `done` and `pass`.
+
+## Model, testbench and flow
+
+`model/esd_clamp_model.sv` is a real-number model of the clamp: idle current against rail and temperature, the stack's on-state current against rail and gate, the detector's coupling, trip, hold and re-fire guard, the driver's delay and the status sense's trip. `model/esd_clamp_strike.sv` solves the 2 kV strike network into the rail capacitance with a fixed 5 ps step. `model/extract_params.py` takes every parameter from short block decks at the corner it is run at (through the models and netlists that signoff hands it, with shunt_core extracted), so nothing in the model is typed in. The `model` bench runs the extraction, the model's strike in Icarus and the transistors' strike in ngspice in one run, and prints `peak_error_v`.
+
+`tb/clamp_selftest_tb.sv` checks the sequencer around the model by its function (a good clamp, one that never conducts, one that never releases, one that fires again at the release, status chatter, status lost during the hold, a start while busy or held, a reset while busy, `vdd` or `vccd` absent, a stuck status and a stack too weak to trip the status sense), and `tb/clamp_selftest_reset_tb.sv` powers up with `rst_n` low and random inputs and counts unknown outputs. `tb/seqbench.py` runs both and prints `failures` and `unknowns`.
+
+`flow/run_flow.sh` runs the kit's stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 100 ns clock (ten times the tester's 1 MHz) and a 5% derate, and `flow/seqflow.py` reads the slacks and the route and antenna counts from its reports. The flow takes about 90 s on two cores. CI runs the sequencer as RTL in `d_cosim` in the selftest bench. `make selftest_gates` runs the same deck on the routed netlist on the kit's transistor-level cells instead (about 10 minutes, outside CI), and gives the same sequence, pass and test current.
 
 ## Tools
 
@@ -117,7 +129,8 @@ The project needs, on the machine:
 - ngspice 45 with XSPICE `d_cosim`, and Icarus Verilog 13, for the self-test run.
 - Magic, netgen and KLayout, which signoff runs for DRC, LVS and extraction of the drawn core, and a Python with the `klayout` module (`$PYTHON_EXE`; `.ci/run` installs the module from PyPI where no such Python is found) for the layout script.
 - The sky130A PDK under `$PDK_ROOT`.
-- Python 3 for the figure scripts and their tests.
+- OpenROAD, Yosys (with its built-in `read_slang`) and OpenROAD-flow-scripts under `$FLOW_HOME`, for the sequencer's flow.
+- Python 3 for the figure scripts, the model's extraction and their tests, and Debian's `python3-matplotlib` for the datasheet's plots (`make datasheet`, outside CI).
 
 ## Use
 
@@ -128,6 +141,11 @@ make test       # what CI runs: unit tests, the layout, both sign-off runs, the 
 make bench BENCH=leak CORNER=ff_hot
 make crossings  # block and whole-clamp benches at the corner crossings, outside CI (about 7 minutes)
 make low_rc     # the unpowered strike with silicon's detector RC when hot, outside CI
+make bench BENCH=model CORNER=ss_cold   # the model against the transistors at one corner
+make flow       # the sequencer's flow alone, in build/flow
+make selftest_gates   # the self-test on the routed gates, outside CI
+make schematic  # every row's bench on the schematics, outside CI
+make datasheet  # doc/datasheet_table.rst and doc/plots/ from the runs of make test and make schematic
 ```
 
-Benches are plain ngspice decks in `benches/` (whole clamp) and `benches/blocks/` (one block each, run while designing). `benches/figures.py` gives the figures that plain `.meas` cannot (edge counts and the worst of several runs), and `tests/` holds its tests. `benches/baseline_clamp.spice` is typed out by `benches/baseline_clamp.py`. The design review is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the corner crossings are in `doc/corner_crossings.rst`. The planted faults are `tests/faults/bias_to_vss.patch` (the bias pins tied to `vss`, caught by test_pass) and `tests/faults/ladder_tap_contact.patch` (the ladder's well-tap contact left out of the layout, caught by LVS).
+Benches are plain ngspice decks in `benches/` (whole clamp) and `benches/blocks/` (one block each, run while designing). `benches/figures.py` gives the figures that plain `.meas` cannot (edge counts and the worst of several runs), and `tests/` holds its tests. `benches/baseline_clamp.spice` is typed out by `benches/baseline_clamp.py`. The design review is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the corner crossings are in `doc/corner_crossings.rst`. The planted faults are `tests/faults/bias_to_vss.patch` (the bias pins tied to `vss`, caught by test_pass), `tests/faults/upper_hold_caps_quarter.patch` (the upper hold-pair units typed at a quarter of their area, caught by function_typ, and moving the model's peak with the transistors'), `tests/faults/ladder_tap_contact.patch` (the ladder's well-tap contact left out of the layout, caught by LVS) and `tests/faults/fall_status_inverted.patch` (the sequencer's release check with its sense inverted, caught by seq_bench).
