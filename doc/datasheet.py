@@ -13,6 +13,8 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# benches with no transistor netlist to swap for the schematic columns
+LOGIC_BENCHES = ("seqbench", "seqflow")
 
 
 class DatasheetError(Exception):
@@ -327,12 +329,22 @@ def mim_area(path):
     return total
 
 
+def run_name(folder):
+    """A run folder as its project sees it, wherever the checkout lies."""
+    folder = os.path.abspath(folder)
+    marker = os.sep + os.path.join("build", "signoff") + os.sep
+    return folder[folder.index(marker) + 1:] if marker in folder else os.path.relpath(folder, ROOT)
+
+
 def write_table(args, output):
     rows = read_rows([os.path.join(ROOT, "signoff", name) for name in
                       ("esd_clamp.limits.toml", "esd_clamp.toml", "shunt_core.limits.toml")])
     extracted = read_values(os.path.join(args.extracted, "spec", "values.csv"))
     extracted.update(read_values(os.path.join(args.core, "spec", "values.csv")))
-    schematic = read_values(os.path.join(args.schematic, "spec", "values.csv"))
+    # a later schematic run replaces the rows that it holds
+    schematic = {}
+    for folder in args.schematic:
+        schematic.update(read_values(os.path.join(folder, "spec", "values.csv")))
     schematic.update(read_values(os.path.join(args.core_schematic, "spec", "values.csv")))
 
     lines = []
@@ -349,11 +361,12 @@ def write_table(args, output):
             raise DatasheetError(f"{name}: no value in the sign-off run")
         done = summarise(name, extracted[name], spec)
         plain = summarise(name, schematic[name], spec) if name in schematic else None
+        logic_only = spec["figure"].split(".")[0] in LOGIC_BENCHES
         status = "met" if done["met"] else "missed"
         if spec.get("stretch"):
             status += " (stretch)"
         cells = [spec.get("about", name), limit_text(spec), spec.get("unit", ""),
-                 *span(plain), *span(done), f"{number(done['worst'])} at {done['where']}", status]
+                 *(("logic only", "", "") if logic_only else span(plain)), *span(done), f"{number(done['worst'])} at {done['where']}", status]
         lines.append("   * - " + "\n     - ".join(cell if cell else " " for cell in cells))
     lines.append("")
 
@@ -392,12 +405,13 @@ def write_table(args, output):
                  f"     - schematic, rc_detect")
     lines.append("")
 
-    commit = subprocess.run(["git", "-C", ROOT, "describe", "--always", "--dirty"],
+    # the commit of the checkout that made the sign-off run
+    commit = subprocess.run(["git", "-C", args.extracted, "describe", "--always", "--dirty"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    lines.append(f"Made from the run folders {os.path.relpath(args.extracted, ROOT)} and "
-                 f"{os.path.relpath(args.core, ROOT)} (signoff run, shunt core extracted, other blocks "
-                 f"schematic) and {os.path.relpath(args.schematic, ROOT)} and "
-                 f"{os.path.relpath(args.core_schematic, ROOT)} (signoff sim --schematic), "
+    lines.append(f"Made from the run folders {run_name(args.extracted)} and "
+                 f"{run_name(args.core)} (signoff run, shunt core extracted, other blocks "
+                 f"schematic) and {', '.join(run_name(folder) for folder in args.schematic)} and "
+                 f"{run_name(args.core_schematic)} (signoff sim --schematic), "
                  f"at commit {commit}.")
     lines.append("")
     with open(output, "w") as handle:
@@ -408,10 +422,14 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extracted", default=os.path.join(ROOT, "build/signoff/esd_clamp"))
     parser.add_argument("--core", default=os.path.join(ROOT, "build/signoff/shunt_core"))
-    parser.add_argument("--schematic", default=os.path.join(ROOT, "build/signoff/esd_clamp_schematic"))
+    parser.add_argument("--schematic", action="append",
+                        help="a run with --schematic; may be given again for a later run of some rows "
+                             "(default build/signoff/esd_clamp_schematic)")
     parser.add_argument("--core-schematic", default=os.path.join(ROOT, "build/signoff/shunt_core_schematic"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     args = parser.parse_args(argv)
+    if not args.schematic:
+        args.schematic = [os.path.join(ROOT, "build/signoff/esd_clamp_schematic")]
 
     plots = os.path.join(args.out, "plots")
     os.makedirs(plots, exist_ok=True)

@@ -329,3 +329,16 @@ report's count against the router's last violation count and the last
 ANT-0002 line of the route log. At 1.6 V the ss cells are slower for setup at
 -40 C than at 100 C (0.36 ns on a 66 ns slack), so the flow's slow corner is
 not the slowest one for setup.
+
+Model: stack table above the rail on the schematic
+--------------------------------------------------
+
+Run on the schematics for the datasheet, the model's extraction stopped at tt
+and ff_hot: the stack table's current fell (tt, 5.5 V rail and 6 V gate) or
+flowed backwards (ff_hot, 0 V rail and 3.5 V gate) where the gate sat above
+the rail. The schematic draws each stack device as one wide instance, the
+extracted core as 600 fingers, and the two part ways only there. The driver
+runs from the rail, so the gate never sits far above it. Those points of the
+table now take the current at the highest gate step that the rail reaches,
+and the checks hold everywhere else. The schematic model bench then gave
+peak errors of 0.015 (tt), 0.052 (ss_cold) and 0.020 V (ff_hot).

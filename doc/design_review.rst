@@ -252,3 +252,69 @@ the specification's.
      - Settled by the hold and guard.
      - the strike bench's ``det_n`` edges and ``on_ns``; test_pass and the
        selftest bench's ``status`` edges
+
+Third round: the model, the testbench and the flow
+--------------------------------------------------
+
+The model, its extraction, the sequencer's testbench and reset test, the flow
+and the planted faults were read by a reader who had no part in them, with
+the requirements and the plan, and broken by runs: the model bench on copies
+of the tree with a circuit slip, 23 mutants of the sequencer's RTL against the
+testbench, strike runs of the model at five solver steps, extractions from
+broken decks, and timing probes of the routed sequencer. MR3 came from the
+testbench's own first runs. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MR1
+     - serious
+     - The model read its on-state table, taken with the gate at the rail, at
+       the gate voltage, so a lagging gate counted as a low rail. With the
+       driver's last pull-up drawn at 300 um in place of 3,000 um (a copy of
+       the tree, tt), the transistors peaked at 5.417 V and the model at
+       5.884 V, an error of 0.467 V. With the nominal driver the gate tracks
+       the rail, so the agreement only checked the DC table.
+     - The stack table runs over rail and gate (a nested DC sweep, 561
+       points), and the gate is charged by the driver's last-stage current,
+       itself a table. The bench prints the first edge of both
+       (``edge_error_v``). The slow-driver copy now agrees to 0.3 mV on the
+       peak and 0.26 V on the first edge.
+     - model_agreement; the model bench's ``edge_error_v``
+   * - MR2
+     - minor
+     - The model's strike held the clamp for the powered test pulse's hold
+       (3.61 us at tt), where the transistors let go after an unpowered
+       strike at 2.09 us (1.45 us against 2.27 us at ss_cold).
+     - The unpowered hold comes from the edge deck, read on the hold
+       inverter's output, and the strike uses it when the rail was down
+       before the edge. The bench prints both release times.
+     - the model bench's ``model_release_us`` and ``spice_release_us``
+   * - MR3
+     - serious
+     - The sequencer passed on the first low sample of ``status`` after
+       ``test`` dropped, so a clamp whose release fires the detector again
+       (DR13's cycling) was reported good: pass 3 cycles after ``test``
+       dropped in the testbench's ``refire`` case.
+     - FALL passes only once ``status`` has stayed low for three cycles and
+       fails if it is high when the release budget has run out.
+     - seq_bench (the ``refire`` case); the fault fall_status_inverted
+   * - MR4
+     - minor
+     - After MR3 the header of the planted logic fault named the wrong
+       branch as the one it copies.
+     - Header corrected to the HOLD branch.
+     - the fault fall_status_inverted, run by ``signoff run``
+   * - MR5
+     - minor
+     - At 1.6 V the ss cells are slower for setup at -40 C than at 100 C, by
+       0.36 ns, so the flow's slow corner is not the slowest for setup.
+     - None needed: the setup slack is 66 ns at a 100 ns clock, ten times
+       faster than the tester's.
+     - seq_setup_slack

@@ -212,15 +212,22 @@ def grid_currents(name, rails, gates, currents):
 
 
 def stack_table(rails, gates, currents):
+    rail_points = table_points(TABLE_RAIL_STEP_V)
     table = []
-    for rail, gate, current in zip(rails, gates, grid_currents("stack", rails, gates, currents)):
+    for k, (rail, gate, current) in enumerate(zip(rails, gates, grid_currents("stack", rails, gates, currents))):
+        # The driver runs from the rail, so the gate never sits far above it. There the
+        # schematic's single wide devices give currents that fall or flow backwards, so
+        # those points take the current at the highest gate step that the rail reaches.
+        if gate > rail + 1e-9:
+            reached = int((rail + 1e-9) // TABLE_GATE_STEP_V)
+            table.append(table[reached * rail_points + k % rail_points])
+            continue
         if current < -1e-6:
             raise ExtractionError(f"stack current {current:g} A at {rail:g} V rail and {gate:g} V gate "
                                   f"flows backwards")
         table.append(max(current, 0.0))
 
     # The current never falls as rail or gate rises, beyond solver noise.
-    rail_points = table_points(TABLE_RAIL_STEP_V)
     for k, current in enumerate(table):
         gate_index, rail_index = divmod(k, rail_points)
         before = []

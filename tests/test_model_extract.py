@@ -235,6 +235,19 @@ class Fits(unittest.TestCase):
         self.assertEqual(rails[1], extract.TABLE_RAIL_STEP_V)
         self.assertEqual(gates[1], 0.0)
 
+    def test_stack_table_gate_above_rail_takes_the_rail(self):
+        # above the rail the sweep falls and flows backwards, and the table holds the gate at the rail
+        def wild(rail, gate):
+            return -1.0 if gate > rail else self.square_law(rail, gate)
+        rails, gates, currents = self.stack_grid(wild)
+        table = extract.stack_table(rails, gates, currents)
+        points = extract.table_points(extract.TABLE_RAIL_STEP_V)
+        rail_index = 6
+        rail = rail_index * extract.TABLE_RAIL_STEP_V
+        at_rail = table[int(rail / extract.TABLE_GATE_STEP_V) * points + rail_index]
+        self.assertAlmostEqual(at_rail, self.square_law(rail, rail))
+        self.assertEqual(table[-points + rail_index], at_rail)
+
     def test_stack_table_off_grid_fails(self):
         rails, gates, currents = self.stack_grid(self.square_law)
         for broken in ((rails[:-1], gates[:-1], currents[:-1]), (gates, rails, currents),
