@@ -65,14 +65,20 @@ def parse_where(where):
     if not fields:
         raise DatasheetError(f"empty place {where!r}")
     settings = {}
-    for field in fields[1:]:
+    statistic = statistic.strip()
+    rest = fields[1:]
+    # one mismatch sample of a row that every sample must hold
+    if len(rest) >= 2 and rest[-2] == "sample" and rest[-1].isdigit():
+        if statistic:
+            raise DatasheetError(f"a sample with a statistic in {where!r}")
+        statistic = f"sample {rest[-1]}"
+        rest = rest[:-2]
+    for field in rest:
         name, equals, value = field.partition("=")
         if not equals:
-            if name == "sample" or name.isdigit():
-                continue
             raise DatasheetError(f"unreadable setting {field!r} in {where!r}")
         settings[name] = float(value)
-    return fields[0], settings, statistic.strip()
+    return fields[0], settings, statistic
 
 
 def typical(entries, row):
@@ -110,7 +116,10 @@ def summarise(row, entries, spec):
         worst = min(numbers, key=lambda value: min(value - low, high - value))
     where = [where for where, value in entries if value == worst][0]
     met = (("min" not in spec or worst >= spec["min"]) and ("max" not in spec or worst <= spec["max"]))
-    sampled = any(parse_where(where)[2] for where, _ in entries)
+    statistics = {parse_where(where)[2].split()[0] for where, _ in entries if parse_where(where)[2]}
+    if len(statistics) > 1:
+        raise DatasheetError(f"{row}: both samples and statistics")
+    sampled = statistics.pop() if statistics else None
     return {
         "least": least,
         "typical": typical(entries, row),
@@ -148,9 +157,10 @@ def number(value):
 def span(summary):
     if summary is None:
         return "not measured", "", ""
+    if summary["sampled"] == "sample":
+        return f"{number(summary['least'])} to {number(summary['greatest'])} (30 samples)", "", ""
     if summary["sampled"]:
-        label = f"{number(summary['least'])} to {number(summary['greatest'])} (3 sigma)"
-        return label, "", ""
+        return f"{number(summary['least'])} to {number(summary['greatest'])} (3 sigma)", "", ""
     return number(summary["least"]), number(summary["typical"]), number(summary["greatest"])
 
 
@@ -194,23 +204,28 @@ def read_columns(path):
 def folder_of(where):
     """Run folder of a values entry: 'ss_cold temp=85' is ss_cold_temp_85."""
     corner, settings, statistic = parse_where(where)
-    if statistic:
+    if statistic and not statistic.startswith("sample"):
         raise DatasheetError(f"{where!r} is a statistic, not one run")
     text = where.split(",")[0].split()
     parts = [corner]
     for field in text[1:]:
         name, _, value = field.partition("=")
-        parts += [name, value]
+        parts += [name, value] if value else [name]
     return "_".join(parts)
 
 
 # plots
 
-def plot_strike(run, values, output):
+def pyplot():
+    """matplotlib without a display, imported only when a plot is drawn."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
+
+def plot_strike(run, values, output):
+    plt = pyplot()
     worst_where = max(values["strike_peak"], key=lambda entry: entry[1])[0]
     cases = [("tt", "tt, 27 C"), (folder_of(worst_where), worst_where.replace(" temp=", ", ") + " C")]
     figure, (early, late) = plt.subplots(1, 2, figsize=(8, 3.2))
@@ -239,10 +254,7 @@ def plot_strike(run, values, output):
 
 
 def plot_leakage(values, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     figure, axis = plt.subplots(figsize=(4.5, 3.2))
     for corner in CORNERS:
         points = []
@@ -264,10 +276,7 @@ def plot_leakage(values, output):
 
 
 def plot_bias(values, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     figure, axis = plt.subplots(figsize=(4.5, 3.2))
     for corner in CORNERS:
         for temperature, style in ((-20, "o-"), (85, "s--")):
@@ -292,10 +301,7 @@ def plot_bias(values, output):
 
 
 def plot_selftest(run, output):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     wave = read_columns(os.path.join(run, "spec", "selftest", "ss_cold_vdd_3.3", "selftest_wave.txt"))
     time_us = [t * 1e6 for t in wave["time"]]
     figure, (current, logic) = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
@@ -376,6 +382,9 @@ def write_table(args, output):
         for key in ("clamp_na", "baseline_na"):
             if key not in baseline[corner]:
                 raise DatasheetError(f"baseline at {corner}: no {key}")
+    lines.append("Idle current against a plain one-device RC clamp sized for the same worst strike peak "
+                 "(baseline bench, same run):")
+    lines.append("")
     lines.append(".. list-table::")
     lines.append("   :header-rows: 1")
     lines.append("")
@@ -394,6 +403,8 @@ def write_table(args, output):
         raise DatasheetError("the core's sign-off report has no area")
     caps = mim_area(os.path.join(ROOT, "cells", "bias_caps.spice"))
     detector = mim_area(os.path.join(ROOT, "cells", "rc_detect.spice"))
+    lines.append("Area of the drawn core and of the capacitors still to be drawn:")
+    lines.append("")
     lines.append(".. list-table::")
     lines.append("   :header-rows: 1")
     lines.append("")

@@ -256,6 +256,17 @@ module clamp_selftest_tb;
         status_override = 1'b0;
     endtask
 
+    // A release that never settles: fail once the release budget has run out, and not before. The
+    // extra cycles cover a status that is low at the timeout and must rise again to be failed.
+    task automatic check_release_timeout(input int extra_cycles);
+        check(in_cycles(t_done - t_test_fall) >= RELEASE_CYCLES,
+              $sformatf("fail given %.2f cycles after test dropped, inside the %0d cycle release budget",
+                        in_cycles(t_done - t_test_fall), RELEASE_CYCLES));
+        check(in_cycles(t_done - t_test_fall) <= FALL_CYCLES + SYNC_CYCLES + extra_cycles,
+              $sformatf("fail given only %.2f cycles after test dropped", in_cycles(t_done - t_test_fall)));
+        check_held(HELD_CYCLES);
+    endtask
+
     task automatic case_good();
         bit seen;
         run(seen);
@@ -281,12 +292,7 @@ module clamp_selftest_tb;
         check(status === 1'b1, "status fell although the clamp was held on");
         check(in_cycles(t_test_fall - t_status_rise) >= HOLD_CYCLES + SYNC_CYCLES,
               $sformatf("test held %.2f cycles after status rose", in_cycles(t_test_fall - t_status_rise)));
-        check(in_cycles(t_done - t_test_fall) >= RELEASE_CYCLES,
-              $sformatf("fail given %.2f cycles after test dropped, inside the %0d cycle release budget",
-                        in_cycles(t_done - t_test_fall), RELEASE_CYCLES));
-        check(in_cycles(t_done - t_test_fall) <= FALL_CYCLES + SYNC_CYCLES + 1,
-              $sformatf("fail given only %.2f cycles after test dropped", in_cycles(t_done - t_test_fall)));
-        check_held(HELD_CYCLES);
+        check_release_timeout(1);
     endtask
 
     // Status bounces around its fall, as a release that re-triggers the detector for a moment would
@@ -372,12 +378,7 @@ module clamp_selftest_tb;
         join
         check_verdict(seen, 1'b0, 1);
         check(status_rises >= 2, $sformatf("status rose only %0d times, the re-fire did not happen", status_rises));
-        check(in_cycles(t_done - t_test_fall) >= RELEASE_CYCLES,
-              $sformatf("fail given %.2f cycles after test dropped, inside the %0d cycle release budget",
-                        in_cycles(t_done - t_test_fall), RELEASE_CYCLES));
-        check(in_cycles(t_done - t_test_fall) <= FALL_CYCLES + SYNC_CYCLES + 4,
-              $sformatf("fail given only %.2f cycles after test dropped", in_cycles(t_done - t_test_fall)));
-        check_held(HELD_CYCLES);
+        check_release_timeout(4);
     endtask
 
     // a start held high starts one run only

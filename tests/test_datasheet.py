@@ -51,6 +51,14 @@ class Places(unittest.TestCase):
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.folder_of("tt temp=0 vdd=2.5, 3sigma of 30 samples")
 
+    def test_samples_are_not_typical(self):
+        entries = [("tt sample 1", 5.09), ("tt sample 2", 5.10)]
+        summary = datasheet.summarise("powered_hold_mismatch_peak", entries, {"max": 7.0})
+        self.assertIsNone(summary["typical"])
+        self.assertEqual(summary["sampled"], "sample")
+        self.assertEqual(summary["worst"], 5.10)
+        self.assertEqual(datasheet.folder_of("tt sample 2"), "tt_sample_2")
+
     def test_garbled_setting_fails(self):
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.parse_where("tt temp")

@@ -1,0 +1,159 @@
+esd_clamp datasheet
+===================
+
+esd_clamp is a supply-pad ESD power clamp for SKY130 that holds a coin-cell rail of 1.6 to 3.6 V through a 2 kV human-body-model strike while it idles at about a nanoamp. It protects the rail whether the cell is in place or not, and a 1.8 V self-test sequencer lets a production tester fire it and see it conduct and let go.
+
+Function
+--------
+
+An RC detector sees the fast edge of a strike and, through a three-stage driver, turns on a stacked pair of nfet_g5v0d10v5 devices from the rail to ground. At rest the top gate of the stack sits at half the rail, set by a ladder of long, narrow diode-connected NMOS in isolated p-wells, so that neither device holds the full rail from drain to gate. A matched MIM pair keeps that bias while the clamp is on, also on an unpowered chip. A one-shot hold keeps the clamp on for 1.6 to 3.7 us once it has fired, so that a strike on a live rail does not make it cycle, and a second one-shot keeps the detector quiet for a few hundred ns after the release.
+
+In test mode the sequencer raises ``test``, the level shifter pulls the detector node up and the clamp conducts. A replica slice of the stack drives ``status`` high once the stack carries well over the test-mode limit of 20 mA, and low again after the release.
+
+.. code-block:: text
+
+    vdd ──┬──────────────┬───────────────┬────────────────────────┐
+          │              │               │                        │
+    ┌─────┴─────┐ det_n ┌┴───────┐ gate ┌┴──────────────────────┐ │
+    │ rc_detect ├──────►│ driver ├──┬──►│ shunt: stack, ladder, │ │
+    │ hold,guard│◄──────┤        │  │   │ well diodes, MIM pair │ │
+    └─────▲─────┘fire,  └────────┘  │   └───┬──────────────┬────┘ │
+          │ inj_n on_n              │   vss ┴         bias │      │
+    ┌─────┴───────┐                 │                      │      │
+    │ level_shift │◄── test         │   ┌──────────────┐   │      │
+    │ pull-downs  │◄── rst_n clk start  │ status_sense │◄──┴──────┘
+    └─────────────┘        ▲        └──►│ replica,     │
+                   ┌───────┴────────┐   │ Schmitt      │
+                   │ clamp_selftest │◄──┤              │
+                   │ (vccd)         │   └──────────────┘
+                   └────────────────┘ status
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ``vdd``
+     - supply
+     - 1.6 to 3.6 V
+     - protected rail
+   * - ``vss``
+     - supply
+     - 0 V
+     - ground of the rail and of the logic
+   * - ``vccd``
+     - supply
+     - 1.62 to 1.98 V
+     - logic supply of the sequencer, level shifter and status output; may be absent while ``vdd`` is up
+   * - ``test``
+     - in
+     - ``vccd``
+     - fires the clamp while high
+   * - ``rst_n``, ``clk``, ``start``
+     - in
+     - ``vccd``
+     - tester pins of the sequencer, each held low inside the IP by a weak pull-down
+   * - ``status``
+     - out
+     - ``vccd``
+     - high while the replica slice conducts; low while ``vdd`` is absent or coming up
+
+The sequencer ``clamp_selftest`` has its own ports ``test``, ``busy``, ``done`` and ``pass`` on the logic side. On a rising ``start`` it checks that ``status`` is low, raises ``test``, waits up to 4 cycles of a 1 MHz clock for ``status`` to rise, holds for 4 cycles, drops ``test`` and passes if ``status`` falls within 20 cycles. The verdict stays on ``done`` and ``pass`` until the next ``start`` or reset, and a ``start`` while ``busy`` is ignored.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Rail ``vdd``
+     - 1.6 to 3.6 V (coin cell)
+   * - Logic supply ``vccd``
+     - 1.62 to 1.98 V, or absent
+   * - Temperature
+     - -20 to 85 C
+   * - Strike
+     - 2 kV human-body model (100 pF, 1.5 kOhm), on the unpowered rail or on a live rail fed through 10 Ohm or through a coin cell's 20 Ohm and 5 nH
+   * - Test mode
+     - 3.3 V tester rail able to give 0.5 A, 1 MHz clock
+
+Corners are tt (3.3 V, 27 C), ss_cold (ss, 1.6 V, -20 C, low resistors and capacitors) and ff_hot (ff, 3.6 V, 85 C, high resistors and capacitors). Rows that hold at every corner also run at -20 and 85 C, and the powered-rail rows on 1.6 and 3.6 V rails.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and of the project, over the corners, temperatures, supplies and mismatch samples that the row asks for. The extracted columns come from the sign-off run, in which the shunt core (stack, ladder and wells) is its netlist extracted from the drawn layout and every other block is its schematic with estimated wire loads. The schematic columns come from the same benches with every block as its schematic. A sampled row gives its 3 sigma range about the mean of 30 samples. The model and logic rows have no transistor netlist of their own to swap, and the model row's schematic column is the model against the schematic clamp. The generator is ``doc/datasheet.py`` (``make datasheet``), which writes this table and the plots below from the run folders.
+
+.. include:: datasheet_table.rst
+
+Strike
+------
+
+The unpowered strike peaks within 20 ns, while the HBM current is at its height, and the clamp then holds until the hold runs out. The worst peak is at ss, 85 C, where the stack is weakest.
+
+.. image:: plots/strike.png
+
+On a live rail the held clamp pulls the rail below its supply, and the rail comes back within 5% of its supply at most 4.2 us after the strike (ff_hot, 85 C, 3.6 V, 10 Ohm feed). The bottom gate rises once and falls once in every powered run, and 100 us later the clamp draws its idle current again (the powered rows above).
+
+Idle current and bias
+---------------------
+
+The idle current is mostly the stack's subthreshold current, which rises about 25 times from 27 to 85 C. The bias node stays near half the rail over the whole coin-cell range.
+
+.. image:: plots/idle_current.png
+
+.. image:: plots/bias.png
+
+The electrical table is followed by the clamp's idle current against a plain one-device RC clamp built from the same detector and driver, with its shunt sized for the same worst strike peak (the ``baseline`` bench, in the same run). In the kit's models a g5v0d10v5 NMOS idles by subthreshold conduction rather than GIDL, so the stack buys less here than it should in silicon, where GIDL dominates when warm.
+
+Test mode
+---------
+
+On a 3.3 V tester rail at ss, -20 C the clamp carries about 0.32 A while ``test`` is high, with 0.41 A at the first edge, so the tester's rail must give 0.5 A. ``status`` rises within 10 ns of ``test`` and falls 0.6 us after it, and the sequencer raises ``done`` and ``pass`` 4.4 us after that, once ``status`` has stayed low for three cycles of its 1 MHz clock.
+
+.. image:: plots/selftest.png
+
+Area
+----
+
+The drawn shunt core is below, with its area in the last table above. The MIM hold pair is meant to sit over the core on met3 and met4, but at 28.5 pF a side it is larger than the core, so the top level is not yet floorplanned.
+
+.. image:: shunt_core_layout.png
+
+Model
+-----
+
+``model/esd_clamp_model.sv`` is a real-number model of the clamp for system simulation, with the ports ``vdd`` and ``vccd`` (reals, in volts), ``test`` in, and ``current`` (real, in amperes, drawn from the rail) and ``status`` out. It reads its parameters from the file named by ``+clamp_params=FILE``. Its equations follow the circuit: the idle current is an exponential in rail and temperature, the stack's on-state current is a table over rail and bottom gate with ``bias`` at its strike share, the driver charges the gate from a table of its last stage's current, and the detector node is the rail high-passed by its RC, with its trip, the one-shot hold, the re-fire guard and the level shifter's injection. ``model/esd_clamp_strike.sv`` solves the 2 kV network into the rail capacitance with a fixed 5 ps step.
+
+Every parameter comes from short block decks that ``model/extract_params.py`` runs at the corner, on the same netlists as the rows (shunt core extracted). The ``model`` bench then runs the model's strike in Icarus and the transistors' strike in ngspice in the same run, and prints the peak of each. In the sign-off run the peaks agree within 0.011 V at every corner (model_agreement in the table). The bench also prints the first edge of the rail, where the driver is still charging the bottom gate, and the release after the strike. These agree within 0.05 V and 0.15 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak, model / transistors (V)
+     - First edge (V)
+     - Release (us)
+   * - tt, 27 C
+     - 5.425 / 5.416
+     - 3.848 / 3.877
+     - 2.13 / 2.02
+   * - ss_cold, -20 C
+     - 5.339 / 5.332
+     - 3.841 / 3.891
+     - 1.42 / 1.42
+   * - ff_hot, 85 C
+     - 5.598 / 5.587
+     - 3.828 / 3.861
+     - 2.57 / 2.41
+
+These come from the ``model`` bench of the sign-off run named under the electrical table, against the extracted core.
+
+Two checks of the model against changes of the circuit were run on copies of the tree, at tt with the ``model`` bench. With the upper half of the hold pair at a quarter of its area (the planted fault that function_typ catches), the extracted ``bias`` share falls from 0.46 to 0.22 and the rail capacitance from 20.4 to 12.2 pF, and the model peaks at 7.27 V against the transistors' 7.28 V. With the driver's last pull-up drawn at 300 um instead of 3,000 um, the model peaks at 5.42 V against the transistors' 5.42 V, and its first edge is 4.79 V against 5.04 V.

@@ -4,7 +4,7 @@ A low-leakage supply-pad ESD power clamp for a SKY130 wearable patch. It holds a
 
 The user's description, with the electrical table over the corners (schematic and extracted side by side) and the main curves, is the datasheet, `doc/datasheet.rst`.
 
-The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for a few microseconds and always ends by itself (HOLD_FIGURES). A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for a few hundred ns after release, so that the rail's return to its supply cannot fire it again. The same guard device clamps `rc` within a diode drop of `vss`.
+The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for a few microseconds and always ends by itself (1.1 to 3.4 us after an unpowered strike over the corners and temperatures, strike bench; 2.7 to 2.8 us after a strike on a live 3.3 V rail at tt, 30 mismatch samples of the short powered deck; 2.3 to 5.4 us after a test pulse on a stiff rail, from the model's extraction decks). A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for a few hundred ns after release, so that the rail's return to its supply cannot fire it again. The same guard device clamps `rc` within a diode drop of `vss`.
 
 ```
  vdd ─┬──────────────┬──────────────────┬──────────────────────────────┐
@@ -26,7 +26,7 @@ The patch's coin cell is always in place, so most strikes in the field land on a
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of this checkout with nothing beside it and an empty HOME (8 cores, 11 min 9 s in all), which builds the layout and runs `signoff run` on `signoff/shunt_core.toml` and then on `signoff/esd_clamp.toml`. In every whole-clamp figure shunt_core (the stack and its bias ladder) is its netlist extracted from the drawn layout, and every other block is its schematic with estimated wire loads. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
+Figures from one run of `.ci/run` on a clean clone of this checkout (commit 896197d) with an empty HOME and a copy of the shared lock beside it (8 cores, 17 min 7 s in all, SIGNOFF PASS on both configurations), which builds the layout and runs `signoff run` on `signoff/shunt_core.toml` and then on `signoff/esd_clamp.toml`. The same run gives the datasheet's extracted columns and plots. In every whole-clamp figure shunt_core (the stack and its bias ladder) is its netlist extracted from the drawn layout, and every other block is its schematic with estimated wire loads. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -39,11 +39,11 @@ Figures from one run of `.ci/run` on a clean clone of this checkout with nothing
 | bias_startup: bias node 100 us after power-up | 40 to 60% | 48.3% | ss_cold, -20 C |
 | test_current: shunt current in test mode, 3.3 V, slow, -20 C | at least 20 mA | 318 mA | ss_cold, 3.3 V |
 | test_pass: sequencer reports pass | 1 | 1 | ss_cold, 3.3 V, RTL in d_cosim |
-| model_agreement: model against transistors, strike peak | within 0.3 V | MODEL_AGREEMENT | MODEL_WHERE |
-| seq_bench: failed checks of the sequencer testbench around the model | 0 | SEQ_BENCH | model with tt parameters |
-| seq_reset: unknown outputs after reset, in Icarus | 0 | SEQ_RESET | |
-| seq_setup_slack, seq_hold_slack: routed sequencer, slow and fast, 5% derate | 0 ns or more | SEQ_SLACK | routed layout |
-| seq_route: routing DRC and antenna violations | 0 | SEQ_ROUTE | routed layout |
+| model_agreement: model against transistors, strike peak | within 0.3 V | 0.011 V (model 5.598 V, transistors 5.587 V) | ff_hot, 85 C; model against the extracted core |
+| seq_bench: failed checks of the sequencer testbench around the model | 0 | 0 (14 cases) | model with tt parameters |
+| seq_reset: unknown outputs after reset, in Icarus | 0 | 0 (4 seeds, 8 cycles in reset and 400 after) | |
+| seq_setup_slack, seq_hold_slack: routed sequencer, slow and fast, 5% derate | 0 ns or more | 66.17 ns setup (slow), 0.138 ns hold (fast, `rst_n` removal) | routed layout |
+| seq_route: routing DRC and antenna violations | 0 | 0 | routed layout |
 | gidl_ratio (stretch): leakage below one device of the bottom device's size | at least 5 | 1.03 | tt, 3.6 V, 85 C |
 | bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 53.3% | tt, 3.3 V |
 
@@ -64,6 +64,8 @@ The project's own rows cover what the locked limits do not: the strike on a live
 | status_trip_current: stack current at which `status` rises, 30 samples | 40 to 160 mA | 87.7 to 94.8 mA (3 sigma) | tt |
 | standby_logic_current: `vccd` current, tester pins open | at most 5 nA | 0.22 nA | ff_hot |
 | standby_open_pins: open pin with 10 nA of pad leakage | at most 0.1 V | 5.8 mV | ss_cold |
+| leak_range: rail current at 3.6 V, -20, 27, 55 and 85 C | at most 500 nA | 63.2 nA (0.042 nA least, ss_cold, -20 C) | ff_hot, 85 C |
+| bias_rail: bias node on 1.6, 2.0, 2.5, 3.0 and 3.6 V rails, -20 and 85 C | 40 to 60% | 52.1% | ss_cold, -20 C, 1.6 V |
 
 On a live rail the held clamp pulls the rail below its supply (lowest 2.08 V on a 3.6 V coin cell and 1.46 V on a 1.6 V one, both at ff_hot, 85 C), and the rail is back within 5% of its supply 4.2 us after the strike at worst (ff_hot, 85 C, 3.6 V, 10 Ohm feed). The coin-cell peak of 6.14 V misses the 6.0 V budget of the design review, though not the row, and is listed in `signoff/pending`. The turn-on, read at the core's ground pin, is 0.83 to 0.90 ns to 0.3 A. After an unpowered strike the detector lets go once, with at most 0.63 mA still flowing (ss_cold, 85 C). At ff_hot, 85 C the bench counts no `det_n` edge, because the rail has drained to 0.6 V by the release at 2.43 us and `det_n`, which follows it, stays inside the counting band. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`: 955 ns at 2.1 mA, one edge, peak 5.64 V. The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`.
 
