@@ -49,7 +49,7 @@ Figures from one run of `.ci/run` on a clean clone of this checkout (commit 8961
 
 The drawn core on its own (`signoff/shunt_core.toml`, kind analog) gives SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match in netgen (8 devices, 8 ports), 4.2 pF of extracted wiring, and core_bias_window at 49.32 to 50.73% (3 sigma of 30 samples, worst at tt, 85 C, 2.5 V) on the extracted netlist.
 
-The project's own rows cover what the locked limits do not: the strike on a live rail, the detector node's excursion, the status sense with the rail absent, the replica's mismatch and the standby case of the open tester pins. Each is held at every corner and at -20 and 85 C unless the table says otherwise, and the powered rows also on 1.6 and 3.6 V rails, since the coin cell may sit anywhere in that range at any process.
+The project's own rows cover what the locked limits do not: the strike on a live rail, the detector node's excursion, the status sense with the rail absent, the replica's mismatch, the standby case of the open tester pins, and leakage and bias over the coin cell's whole range of rail and temperature. Each is held at every corner and at -20 and 85 C unless the table says otherwise, and the powered rows also on 1.6 and 3.6 V rails, since the coin cell may sit anywhere in that range at any process.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -121,7 +121,7 @@ The sequencer `clamp_selftest` (rtl/) raises `test` on a rising `start`, checks 
 
 `tb/clamp_selftest_tb.sv` checks the sequencer around the model by its function (a good clamp, one that never conducts, one that never releases, one that fires again at the release, status chatter, status lost during the hold, a start while busy or held, a reset while busy, `vdd` or `vccd` absent, a stuck status and a stack too weak to trip the status sense), and `tb/clamp_selftest_reset_tb.sv` powers up with `rst_n` low and random inputs and counts unknown outputs. `tb/seqbench.py` runs both and prints `failures` and `unknowns`.
 
-`flow/run_flow.sh` runs the kit's stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 100 ns clock (ten times the tester's 1 MHz) and a 5% derate, and `flow/seqflow.py` reads the slacks and the route and antenna counts from its reports. The flow takes about 90 s on two cores. CI runs the sequencer as RTL in `d_cosim` in the selftest bench. `make selftest_gates` runs the same deck on the routed netlist on the kit's transistor-level cells instead (about 10 minutes, outside CI), and gives the same sequence, pass and test current.
+`flow/run_flow.sh` runs the kit's stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 100 ns clock (ten times the tester's 1 MHz) and a 5% derate, and `flow/seqflow.py` reads the slacks and the route and antenna counts from its reports. The flow takes about 90 s on two cores. Its `violations` figure counts the router's DRC and the antenna check, as the row asks. The flow's own KLayout DRC of the GDS is not run, because its deck sets four threads, and the SPEF comes from the flow's one nominal RC corner. CI runs the sequencer as RTL in `d_cosim` in the selftest bench. `make selftest_gates` runs the same deck on the routed netlist on the kit's transistor-level cells instead (about 10 minutes, outside CI), and gives the same sequence, pass and test current.
 
 ## Tools
 
