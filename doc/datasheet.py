@@ -15,6 +15,9 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # benches with no transistor netlist to swap for the schematic columns
 LOGIC_BENCHES = ("seqbench", "seqflow")
+# the configuration files whose rows the datasheet shows, the locked limits among them
+ROW_FILES = tuple(os.path.join(ROOT, "signoff", name) for name in
+                  ("esd_clamp.limits.toml", "esd_clamp.toml", "shunt_core.limits.toml"))
 
 
 class DatasheetError(Exception):
@@ -224,7 +227,7 @@ def pyplot():
     return plt
 
 
-def plot_strike(run, values, output):
+def plot_strike(run, values, limit_v, output):
     plt = pyplot()
     worst_where = max(values["strike_peak"], key=lambda entry: entry[1])[0]
     cases = [("tt", "tt, 27 C"), (folder_of(worst_where), worst_where.replace(" temp=", ", ") + " C")]
@@ -239,7 +242,7 @@ def plot_strike(run, values, output):
     early.set_xlim(0, 60)
     early.set_xlabel("time (ns)")
     early.set_ylabel("rail (V)")
-    early.axhline(7.0, color="grey", linestyle="--", linewidth=0.8)
+    early.axhline(limit_v, color="grey", linestyle="--", linewidth=0.8)
     early.legend(fontsize=8)
     late.set_xlabel("time (us)")
     late.set_ylabel("rail and bottom gate (V)")
@@ -343,8 +346,7 @@ def run_name(folder):
 
 
 def write_table(args, output):
-    rows = read_rows([os.path.join(ROOT, "signoff", name) for name in
-                      ("esd_clamp.limits.toml", "esd_clamp.toml", "shunt_core.limits.toml")])
+    rows = read_rows(ROW_FILES)
     extracted = read_values(os.path.join(args.extracted, "spec", "values.csv"))
     extracted.update(read_values(os.path.join(args.core, "spec", "values.csv")))
     # a later schematic run replaces the rows that it holds
@@ -447,7 +449,8 @@ def main(argv):
     try:
         values = read_values(os.path.join(args.extracted, "spec", "values.csv"))
         write_table(args, os.path.join(args.out, "datasheet_table.rst"))
-        plot_strike(args.extracted, values, os.path.join(plots, "strike.png"))
+        plot_strike(args.extracted, values, read_rows(ROW_FILES)["strike_peak"]["max"],
+                    os.path.join(plots, "strike.png"))
         plot_leakage(values, os.path.join(plots, "idle_current.png"))
         plot_bias(values, os.path.join(plots, "bias.png"))
         plot_selftest(args.extracted, os.path.join(plots, "selftest.png"))

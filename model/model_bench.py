@@ -67,6 +67,8 @@ def model_peak(folder, parameter_file):
     image = folder / "esd_clamp_strike.vvp"
     run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(image),
          str(MODEL / "esd_clamp_strike.sv")], folder, "iverilog_strike")
+    # The row runs esd_clamp_strike. esd_clamp_model, which the sequencer's testbench runs,
+    # shares its equations, and is built here only so that this bench fails when it does not build.
     run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(folder / "esd_clamp_model.vvp"),
          str(MODEL / "esd_clamp_model.sv")], folder, "iverilog_model")
     output = run(["vvp", "-n", str(image), f"+clamp_params={parameter_file}"], folder, "vvp_strike")
