@@ -24,9 +24,10 @@ sim: bench
 bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# drawn shunt core: build/gds/shunt_core.gds and doc/shunt_core_layout.png
+# every drawn leaf: build/gds/CELL.gds and doc/CELL_layout.png
+LAYOUT_SCRIPTS := $(filter-out layout/sky130.py,$(wildcard layout/*.py))
 layout:
-	$${PYTHON_EXE:-python3} layout/shunt_core.py
+	for script in $(LAYOUT_SCRIPTS); do $${PYTHON_EXE:-python3} $$script || exit 1; done
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

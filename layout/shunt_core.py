@@ -1,19 +1,8 @@
 # Draws shunt_core into build/gds/shunt_core.gds and its picture into doc/
-import os
-from pathlib import Path
-
 import klayout.db as db
 
-ROOT = Path(__file__).parent.parent
-GDS = ROOT / "build" / "gds" / "shunt_core.gds"
-PICTURE = ROOT / "doc" / "shunt_core_layout.png"
-
-# sky130 layers
-DNWELL, NWELL = (64, 18), (64, 20)
-DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
-LI, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
-NSDM, PSDM, NPC, HVI, HVNTM = (93, 44), (94, 20), (95, 20), (75, 20), (125, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5)}
+from sky130 import (DNWELL, NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2,
+                    NSDM, PSDM, NPC, HVI, HVNTM, Cell, snap, area, ring, new_layout, write)
 
 # stack
 # Fingers of 25 um with a tap row at both ends keep every point of the stack within 15 um
@@ -38,53 +27,6 @@ RUNG_W, RUNG_L = 0.42, 8.0
 RUNG_SOURCE = 0.3                        # the butted tap keeps 0.3 um from the gate (poly.6)
 RUNG_PITCH = 3.0                         # 2.0 um p-well and 1.0 um n-well strip
 RUNGS = 8                                # six rungs between two dummies
-
-
-class Cell:
-    def __init__(self, layout, name):
-        self.layout, self.cell = layout, layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
-
-    def region(self, layer, region):
-        self.cell.shapes(self.layout.layer(*layer)).insert(region)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, x, y))
-
-    def column(self, layer, x1, x2, y1, y2, size, pitch):
-        """Cuts of size on pitch, centred between y1 and y2; returns the span that they cover."""
-        count = int((y2 - y1 - size) / pitch + 1e-9) + 1
-        start = snap(y1 + (y2 - y1 - size - (count - 1) * pitch) / 2)
-        for n in range(count):
-            self.box(layer, x1, start + n * pitch, x2, start + n * pitch + size)
-        return start, start + (count - 1) * pitch + size
-
-    def row(self, layer, x1, x2, y1, y2, size, pitch):
-        count = int((x2 - x1 - size) / pitch + 1e-9) + 1
-        start = snap(x1 + (x2 - x1 - size - (count - 1) * pitch) / 2)
-        for n in range(count):
-            self.box(layer, start + n * pitch, y1, start + n * pitch + size, y2)
-
-    def grid(self, layer, x1, y1, x2, y2, size, pitch):
-        count = int((y2 - y1 - size) / pitch + 1e-9) + 1
-        start = snap(y1 + (y2 - y1 - size - (count - 1) * pitch) / 2)
-        for n in range(count):
-            self.row(layer, x1, x2, start + n * pitch, start + n * pitch + size, size, pitch)
-
-    def place(self, child, x, y, mirrored=False, count=1, pitch=0.0):
-        transform = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), transform,
-                                           db.DVector(pitch, 0), db.DVector(0, 0), count, 1))
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def area(box):
-    return db.Region(box.to_itype(0.001))
 
 
 def stripe(cell, x, role):
@@ -175,24 +117,8 @@ def rung(layout):
     return cell
 
 
-def ring(cell, box, width):
-    """A contacted tap ring inside box, with li along its middle."""
-    x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
-    for side in (db.DBox(x1, y1, x2, y1 + width), db.DBox(x1, y2 - width, x2, y2),
-                 db.DBox(x1, y1, x1 + width, y2), db.DBox(x2 - width, y1, x2, y2)):
-        cell.box(TAP, side.left, side.bottom, side.right, side.top)
-    middle = width / 2
-    for y in (y1 + middle, y2 - middle):
-        cell.row(LICON, x1 + 0.3, x2 - 0.3, y - 0.085, y + 0.085, 0.17, 0.34)
-    for x in (x1 + middle, x2 - middle):
-        cell.column(LICON, x - 0.085, x + 0.085, y1 + width + 0.2, y2 - width - 0.2, 0.17, 0.34)
-    centre = box.enlarged(-middle + 0.125, -middle + 0.125)
-    cell.region(LI, area(centre) - area(centre.enlarged(-0.25, -0.25)))
-
-
 def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     core = Cell(layout, "shunt_core")
 
     # stack rows
@@ -270,11 +196,7 @@ def main():
     core.label(MET1, "gate", left + 0.5, sum(gate_rail) / 2)
     core.label(MET2, "mid", middle, tap_centre)
 
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
-    extent = core.cell.dbbox()
-    print(f"shunt_core: {extent.width():.2f} x {extent.height():.2f} um, {extent.area():.0f} um2")
-    picture(GDS, PICTURE)
+    write(layout, core, "shunt_core")
 
 
 def draw_ladder(layout, core, x0, y0, vdd_low, vss_high):
@@ -328,18 +250,6 @@ def draw_ladder(layout, core, x0, y0, vdd_low, vss_high):
     jog(ntap.left + 0.3, x0 + 0.355, upper)
     jog(x0 + last + 0.065, ntap.right - 0.3, upper)
     jog(x0 + last + 0.065, ntap.right - 0.3, lower)
-
-
-def picture(gds, path):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    if properties.exists():
-        view.load_layer_props(str(properties))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 1600, 400)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,111 @@
+# Layers, rule values and drawing primitives shared by the layout scripts
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).parent.parent
+GDS_DIR = ROOT / "build" / "gds"
+DOC_DIR = ROOT / "doc"
+
+# layers
+DNWELL, NWELL = (64, 18), (64, 20)
+DIFF, TAP, POLY, LICON = (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3, CAPM, VIA3, MET4 = (69, 44), (70, 20), (89, 44), (70, 44), (71, 20)
+NSDM, PSDM, NPC, HVI, HVNTM = (93, 44), (94, 20), (95, 20), (75, 20), (125, 20)
+RPM, URPM, POLYRES = (86, 20), (79, 20), (66, 13)
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# sheet resistance for the hand figures beside each drawing, Ohm per square
+SHEET = {LI: 12.8, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047}
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout, self.cell = layout, layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*layer)).insert(region)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, x, y))
+
+    def column(self, layer, x1, x2, y1, y2, size, pitch):
+        """Cuts of size on pitch, centred between y1 and y2; returns the span that they cover."""
+        count = int((y2 - y1 - size) / pitch + 1e-9) + 1
+        start = snap(y1 + (y2 - y1 - size - (count - 1) * pitch) / 2)
+        for n in range(count):
+            self.box(layer, x1, start + n * pitch, x2, start + n * pitch + size)
+        return start, start + (count - 1) * pitch + size
+
+    def row(self, layer, x1, x2, y1, y2, size, pitch):
+        count = int((x2 - x1 - size) / pitch + 1e-9) + 1
+        start = snap(x1 + (x2 - x1 - size - (count - 1) * pitch) / 2)
+        for n in range(count):
+            self.box(layer, start + n * pitch, y1, start + n * pitch + size, y2)
+
+    def grid(self, layer, x1, y1, x2, y2, size, pitch):
+        count = int((y2 - y1 - size) / pitch + 1e-9) + 1
+        start = snap(y1 + (y2 - y1 - size - (count - 1) * pitch) / 2)
+        for n in range(count):
+            self.row(layer, x1, x2, start + n * pitch, start + n * pitch + size, size, pitch)
+
+    def place(self, child, x, y, mirrored=False, count=1, pitch=0.0):
+        transform = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), transform,
+                                           db.DVector(pitch, 0), db.DVector(0, 0), count, 1))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def area(box):
+    return db.Region(box.to_itype(0.001))
+
+
+def ring(cell, box, width):
+    """A contacted tap ring inside box, with li along its middle."""
+    x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
+    for side in (db.DBox(x1, y1, x2, y1 + width), db.DBox(x1, y2 - width, x2, y2),
+                 db.DBox(x1, y1, x1 + width, y2), db.DBox(x2 - width, y1, x2, y2)):
+        cell.box(TAP, side.left, side.bottom, side.right, side.top)
+    middle = width / 2
+    for y in (y1 + middle, y2 - middle):
+        cell.row(LICON, x1 + 0.3, x2 - 0.3, y - 0.085, y + 0.085, 0.17, 0.34)
+    for x in (x1 + middle, x2 - middle):
+        cell.column(LICON, x - 0.085, x + 0.085, y1 + width + 0.2, y2 - width - 0.2, 0.17, 0.34)
+    centre = box.enlarged(-middle + 0.125, -middle + 0.125)
+    cell.region(LI, area(centre) - area(centre.enlarged(-0.25, -0.25)))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def write(layout, cell, name, size=(1600, 400)):
+    """Writes build/gds/NAME.gds and doc/NAME_layout.png, and prints the cell's extent."""
+    gds = GDS_DIR / f"{name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    extent = cell.cell.dbbox()
+    print(f"{name}: {extent.width():.2f} x {extent.height():.2f} um, {extent.area():.0f} um2")
+    picture(gds, DOC_DIR / f"{name}_layout.png", size)
+
+
+def picture(gds, path, size=(1600, 400)):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if properties.exists():
+        view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), *size)
