@@ -1,15 +1,25 @@
 * Replica-slice status sense with Schmitt trigger
 .subckt status_sense vdd vss vccd gate bias status
 
-* replica slice, a six-hundredth of the stack
-* top 15/0.5 and bottom 10/0.8, the stack's lengths, so the current scales with width alone
-xmtop sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=15.58 ps=15.58
-xmbot mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+* replica slice, a hundred-and-twentieth of the stack
+* Three 25/0.5 top fingers over two 25/0.8 bottom ones, drawn as the stack's rows, so the current
+* scales with finger count alone. One instance a finger, as extracted, so each draws its own mismatch.
+* Junction areas are the drawn 0.29 um stripes shared between the fingers.
+xmt1 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=4.8333 as=4.8333 pd=33.72 ps=33.72
+xmt2 mid bias sense vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=4.8333 as=4.8333 pd=33.72 ps=33.72
+xmt3 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=4.8333 as=4.8333 pd=33.72 ps=33.72
+xmb1 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.8 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmb2 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.8 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
 
-* replica load, about 15 kOhm
-* 3.3 V less the 1.07 V falling threshold over 15 kOhm is 150 uA, or 90 mA of stack.
-* Drawn wide and long because a 2 um body gave a false operating point of tens of volts.
-xrload vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
+* replica load, five 2/14.5 segments in parallel, about 2.9 kOhm
+* 3.3 V less the 1.07 V falling threshold over 2.9 kOhm is 750 uA, or 90 mA of stack.
+* Each segment keeps the old 15 kOhm body, because a 2 um long body gave a false
+* operating point of tens of volts.
+xrload1 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
+xrload2 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
+xrload3 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
+xrload4 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
+xrload5 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
 
 * Schmitt trigger on the replica drain
 * unit devices put the thresholds near 1.07 V and 2.08 V at a 3.3 V rail, steady over process

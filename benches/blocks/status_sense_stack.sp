@@ -13,7 +13,8 @@ rgate gate_src gate 10
 
 * the stack shares gate and bias with the replica, as in the clamp
 xshunt vdd 0 gate bias shunt
-xsense vdd 0 vccd gate bias status status_sense
+vreplica vdd vdd_sense 0
+xsense vdd_sense 0 vccd gate bias status status_sense
 cload status 0 10f
 
 * Gear integration, because the trapezoidal rule rings on the status edge and reads
@@ -22,12 +23,13 @@ cload status 0 10f
 .csparam logic_v={vlogic}
 
 .control
-save v(gate) v(bias) v(vdd) v(status) i(v.xshunt.vcore) @r.xsense.xrload.rend1[i]
+save v(gate) v(bias) v(vdd) v(status) i(v.xshunt.vcore) i(vreplica)
 tran 10n 26u 0 10n
 
 let logic_half = logic_v/2
 let stack_ma = 1e3*i(v.xshunt.vcore)
-let replica_ma = 600e3*@r.xsense.xrload.rend1[i]
+* the status sense's rail current, scaled by the replica's share of the stack
+let replica_ma = 120e3*i(vreplica)
 meas tran m_test_stack avg stack_ma from=13u to=15u
 meas tran m_test_bias avg v(bias) from=13u to=15u
 meas tran m_test_rail avg v(vdd) from=13u to=15u

@@ -18,8 +18,11 @@ vhigh gate_high 0 {vdd}
 vweak weak_src 0 pwl(0 0 20u {vdd/2} 40u 0)
 rweak weak_src bias_ramp 1k
 
-xgate vdd 0 vccd gate_ramp bias status_gate status_sense
-xbias vdd 0 vccd gate_high bias_ramp status_bias status_sense
+* each cell's rail current, nearly all of it the replica's
+vcell_gate vdd vdd_gate 0
+vcell_bias vdd vdd_bias 0
+xgate vdd_gate 0 vccd gate_ramp bias status_gate status_sense
+xbias vdd_bias 0 vccd gate_high bias_ramp status_bias status_sense
 cload_gate status_gate 0 10f
 cload_bias status_bias 0 10f
 
@@ -28,12 +31,14 @@ cload_bias status_bias 0 10f
 .csparam logic_v={vlogic}
 
 .control
-* replica current read from the head resistor of the load, which carries all of it
-save v(status_gate) v(status_bias) v(bias_ramp) @r.xgate.xrload.rend1[i] @r.xbias.xrload.rend1[i]
+* The replica's current is read as the cell's rail current, which also holds the Schmitt
+* trigger's crossover current at the trip (about 2% at tt, 6% at ff_hot), since device
+* probes do not survive extraction. The replica is a hundred-and-twentieth of the stack.
+save v(status_gate) v(status_bias) v(bias_ramp) i(vcell_gate) i(vcell_bias)
 tran 10n 40u
 let logic_mid = logic_v/2
-let stack_gate = 600e3*@r.xgate.xrload.rend1[i]
-let stack_bias = 600e3*@r.xbias.xrload.rend1[i]
+let stack_gate = 120e3*i(vcell_gate)
+let stack_bias = 120e3*i(vcell_bias)
 let bias_pct = 100*v(bias_ramp)/rail_v
 meas tran stack_trip_ma find stack_gate when v(status_gate)=$&logic_mid rise=1
 meas tran stack_release_ma find stack_gate when v(status_gate)=$&logic_mid fall=1
