@@ -11,7 +11,6 @@ FINGER = 25.0
 TOP = {"length": 0.5, "pairs": 180}      # 360 fingers, W = 9000 um
 BOTTOM = {"length": 0.8, "pairs": 120}   # 240 fingers, W = 6000 um
 SD = 0.29                                # source or drain stripe between two gates
-MID_ZONE = 2.9                           # top row's diffusion to the bottom row's
 
 # straps
 # We allow at most 36 mA of strike current per um of met1 or met2 width, which is 0.1 A/um2
@@ -20,7 +19,17 @@ MID_ZONE = 2.9                           # top row's diffusion to the bottom row
 # together, so each carries the whole 1.3 A along the core's edge from either end. The mid
 # band carries its current straight across, from the top row to the bottom one.
 STRAP = 12.0
-RAIL = 1.2                               # gate rails, which carry only the driver's charging pulse
+
+# gate rails
+# Each rail is 9 um of met1 fed from one end: 0.125 Ohm/sq x 278 um / 9 um = 3.9 Ohm for gate
+# and 288 um / 9 um = 4.0 Ohm for bias, plus 0.2 Ohm in the bias hop over the ladder. Spread
+# over the row, the far finger's Elmore delay is R C / 2, about 29 ps on the 15 pF bottom gate
+# and 28 ps on the 14 pF top gate. The mid band covers them on met2, so nothing can strap
+# them from above, and a tap row along each side of the mid zone keeps LU.2. A rail over 3 um
+# wide must keep 0.28 um from other met1 (m1.3ab), so it reaches each gate contact by a tab.
+RAIL = 9.0
+MID_ZONE = 2 * RAIL + 0.88               # top row's diffusion to the bottom row's
+TAP_OFFSET = 1.45                        # tap row centre from its row's diffusion
 
 # bias ladder
 RUNG_W, RUNG_L = 0.42, 8.0
@@ -131,18 +140,18 @@ def main():
     bottom_x = snap((top_length - bottom_length) / 2)
     draw_row(core, bottom_cells, BOTTOM["pairs"], bottom_x, -MID_ZONE, True)
     bottom_y = -MID_ZONE - FINGER
-    bias_rail = (-0.16 - RAIL, -0.16)
-    gate_rail = (-MID_ZONE + 0.16, -MID_ZONE + 0.16 + RAIL)
+    bias_rail = (-0.3 - RAIL, -0.3)
+    gate_rail = (-MID_ZONE + 0.3, -MID_ZONE + 0.3 + RAIL)
 
-    # guard ring and the tap row of the mid zone
+    # guard ring and the tap rows of the mid zone
     guard = db.DBox(-0.91, bottom_y - 0.91, top_length + 0.91, FINGER + 0.91)
     ring(core, guard, 0.41)
-    tap_centre = -MID_ZONE / 2
-    core.box(TAP, guard.left, tap_centre - 0.205, guard.right, tap_centre + 0.205)
-    core.row(LICON, guard.left + 0.8, guard.right - 0.8, tap_centre - 0.085, tap_centre + 0.085, 0.17, 0.34)
-    core.box(LI, guard.left, tap_centre - 0.125, guard.right, tap_centre + 0.125)
     implant = area(guard.enlarged(0.125, 0.125)) - area(guard.enlarged(-0.535, -0.535))
-    implant += area(db.DBox(guard.left, tap_centre - 0.33, guard.right, tap_centre + 0.33))
+    for tap_centre in (-TAP_OFFSET, -MID_ZONE + TAP_OFFSET):
+        core.box(TAP, guard.left, tap_centre - 0.205, guard.right, tap_centre + 0.205)
+        core.row(LICON, guard.left + 0.8, guard.right - 0.8, tap_centre - 0.085, tap_centre + 0.085, 0.17, 0.34)
+        core.box(LI, guard.left, tap_centre - 0.125, guard.right, tap_centre + 0.125)
+        implant += area(db.DBox(guard.left, tap_centre - 0.33, guard.right, tap_centre + 0.33))
     core.region(PSDM, implant.merged())
 
     # extent
@@ -175,13 +184,21 @@ def main():
             core.column(MCON, x - 0.085, x + 0.085, max(y1, guard.bottom + 0.5) + 0.1, y2 - 0.1, 0.17, 0.36)
 
     # gate rails
+    tab = Cell(layout, "gate_tab")
+    tab.box(MET1, -0.145, -0.44, 0.145, -0.16)
+    for length, pairs, x, y, mirrored in ((TOP["length"], TOP["pairs"], 0, 0, False),
+                                          (BOTTOM["length"], BOTTOM["pairs"], bottom_x, -MID_ZONE, True)):
+        core.place(tab, x + SD + length / 2, y, mirrored, 2 * pairs, length + SD)
+
     # The bias rail climbs to met2 outside the ring and crosses the ladder to its tap.
     core.box(MET1, left, gate_rail[0], bottom_x + bottom_length, gate_rail[1])
     core.box(MET1, 0.1, bias_rail[0], ladder_x - 4.3, bias_rail[1])
     hop, tap_x = ladder_x - 4.6, ladder_x + 3 * RUNG_PITCH + 1.9
-    core.box(MET2, hop - 0.3, bias_rail[0], tap_x + 0.3, bias_rail[1])
-    for x in (hop, tap_x):
+    core.box(MET2, hop - 1.3, bias_rail[0], tap_x + 0.3, bias_rail[1])
+    for x in (hop - 1.0, hop - 0.5, hop):
         core.column(VIA, x - 0.075, x + 0.075, bias_rail[0] + 0.1, bias_rail[1] - 0.1, 0.15, 0.32)
+    strip_bottom = ladder_y - 0.565
+    core.column(VIA, tap_x - 0.075, tap_x + 0.075, max(bias_rail[0], strip_bottom) + 0.1, bias_rail[1] - 0.1, 0.15, 0.32)
 
     draw_ladder(layout, core, ladder_x, ladder_y, vdd_low, vss_high)
 
@@ -194,7 +211,10 @@ def main():
         core.label(layer, "vdd", middle, cell_top - 1.0)
         core.label(layer, "vss", middle, cell_bottom + 1.0)
     core.label(MET1, "gate", left + 0.5, sum(gate_rail) / 2)
-    core.label(MET2, "mid", middle, tap_centre)
+    core.label(MET1, "gate", bottom_x + bottom_length - 0.5, sum(gate_rail) / 2)
+    core.label(MET1, "bias", ladder_x - 4.8, sum(bias_rail) / 2)
+    core.label(MET1, "bias", 0.6, sum(bias_rail) / 2)
+    core.label(MET2, "mid", middle, -MID_ZONE / 2)
 
     write(layout, core, "shunt_core")
 
