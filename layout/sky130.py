@@ -109,3 +109,41 @@ def picture(gds, path, size=(1600, 400)):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(path), *size)
+
+
+def tap_ring(cell, box, width, implant=PSDM):
+    """A contacted tap ring, as ring draws it, with its implant and met1 over the whole band."""
+    ring(cell, box, width)
+    cell.region(implant, area(box.enlarged(0.125, 0.125)) - area(box.enlarged(-width - 0.125, -width - 0.125)))
+    x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
+    middle = width / 2
+    for y in (y1 + middle, y2 - middle):
+        cell.row(MCON, x1 + 0.3, x2 - 0.3, y - 0.085, y + 0.085, 0.17, 0.36)
+    for x in (x1 + middle, x2 - middle):
+        cell.column(MCON, x - 0.085, x + 0.085, y1 + width + 0.2, y2 - width - 0.2, 0.17, 0.36)
+    cell.region(MET1, area(box) - area(box.enlarged(-width, -width)))
+
+
+HEAD = 2.08                              # res_xhigh_po contact head beyond the body
+
+
+def xhigh_po(cell, x, y, width, length):
+    """A vertical res_xhigh_po from its lower-left corner, with both heads contacted up to met1.
+
+    The body (POLYRES) is width by length, as Magic extracts it, and each head is 2.08 um of poly
+    holding 0.19 by 2.0 um contacts (licon.1b, licon.1c).
+    """
+    top = y + 2 * HEAD + length
+    cell.box(POLY, x, y, x + width, top)
+    cell.box(POLYRES, x, y + HEAD, x + width, top - HEAD)
+    cell.box(NPC, x - 0.095, y - 0.095, x + width + 0.095, top + 0.095)
+    implant = db.DBox(x - 0.2, y - 0.2, x + width + 0.2, top + 0.2)
+    if implant.width() < 1.27:
+        implant = implant.enlarged((1.27 - implant.width()) / 2, 0)
+    for layer in (URPM, PSDM):
+        cell.box(layer, implant.left, implant.bottom, implant.right, implant.top)
+    for low, li_low, li_high in ((y + 0.08, y, y + HEAD + 0.08), (top - HEAD, top - HEAD - 0.08, top)):
+        cell.row(LICON, x + 0.08, x + width - 0.08, low, low + 2.0, 0.19, 0.36)
+        cell.box(LI, x, li_low, x + width, li_high)
+        cell.grid(MCON, x + 0.03, low + 0.03, x + width - 0.03, low + 1.97, 0.17, 0.36)
+        cell.box(MET1, x, low, x + width, low + 2.0)

@@ -20,7 +20,7 @@ ctest test 0 5f
 xdut vdd_shift 0 vccd test rst_n clk start inj_n level_shift
 
 * injection PMOS of the detector as the load
-xinj rc inj_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xinj rc inj_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 crc vdd rc 2p
 rrc rc 0 1meg
 

@@ -40,9 +40,9 @@ xdut2 vdd 0 vccd_ramp test2 rst2 clk2 start2 inj2 level_shift
 xdut3 vdd_late 0 vccd_early test3 rst3 clk3 start3 inj3 level_shift
 
 * detector injection PMOS loads
-xinj1 rc1 inj1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xinj2 rc2 inj2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xinj3 rc3 inj3 vdd_late vdd_late sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xinj1 rc1 inj1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xinj2 rc2 inj2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xinj3 rc3 inj3 vdd_late vdd_late sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 crc1 vdd rc1 2p
 rrc1 rc1 0 1meg
 crc2 vdd rc2 2p
