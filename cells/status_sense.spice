@@ -4,10 +4,10 @@
 * replica slice, a hundred-and-twentieth of the stack
 * Three 25/0.5 top fingers over two 25/0.8 bottom ones, drawn as the stack's rows, so the current
 * scales with finger count alone. One instance a finger, as extracted, so each draws its own mismatch.
-* Junction areas are the drawn 0.29 um stripes shared between the fingers.
-xmt1 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=4.8333 as=4.8333 pd=33.72 ps=33.72
-xmt2 mid bias sense vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=4.8333 as=4.8333 pd=33.72 ps=33.72
-xmt3 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=4.8333 as=4.8333 pd=33.72 ps=33.72
+* Junction areas here and below are the drawn ones, shared stripes split between their fingers.
+xmt1 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=7.25 as=3.625 pd=50.58 ps=25.29
+xmt2 mid bias sense vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmt3 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
 xmb1 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.8 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
 xmb2 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.8 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
 
@@ -23,36 +23,30 @@ xrload5 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
 
 * Schmitt trigger on the replica drain
 * unit devices put the thresholds near 1.07 V and 2.08 V at a 3.3 V rail, steady over process
-xmp1 pstack sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmp2 conduct sense pstack vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmp3 vss conduct pstack vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmn2 conduct sense nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmn1 nstack sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmn3 vdd conduct nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmp1 pstack sense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2 as=0.2 pd=1.4 ps=1.4
+xmp2 conduct sense pstack vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.2 pd=2.8 ps=1.4
+xmp3 vss conduct pstack vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xmn2 conduct sense nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.2 pd=2.8 ps=1.4
+xmn1 nstack sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2 as=0.2 pd=1.4 ps=1.4
+xmn3 vdd conduct nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
 
 * rail inverter
 * unit devices, only the output gates to drive
-xmpi idle conduct vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmni idle conduct vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmpi idle conduct vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.2 pd=2.8 ps=1.4
+xmni idle conduct vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.2 pd=2.8 ps=1.4
 
 * rail-absent detector on vccd
 * With the rail dead, idle sits at 0 V and would turn the output PMOS on, so absent gates status low.
 * It is skewed well above the output stage (pull-up as strong, pull-down 20 times weaker), so absent
 * falls only after idle, which follows the rail up, has turned the output PMOS off.
-xmpa absent vdd vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmna absent vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xmpa absent vdd vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.4 as=0.2 pd=2.8 ps=1.4
+xmna absent vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.168 as=0.168 pd=1.64 ps=1.64
 
 * output NOR on vccd
 * thick oxide because idle swings to the rail. The idle PMOS is long because on a 1.6 V rail
 * with vccd at 1.98 V its gate sits only 0.38 V above its source, and L = 1 um cuts that leak twentyfold
-xmpr pull absent vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmpo status idle pull vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmno status idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmnr status absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-
-* wire loads
-* sense and absent are local (about 30 and 20 um of met1), status runs about 100 um of met1 to the sequencer (0.1 fF/um)
-csense sense vss 3f
-cabsent absent vss 2f
-cstatus status vss 10f
+xmpr pull absent vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2 as=0.2 pd=1.4 ps=1.4
+xmpo status idle pull vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.4 as=0.2 pd=2.8 ps=1.4
+xmno status idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2 as=0.4 pd=1.4 ps=2.8
+xmnr status absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2 as=0.4 pd=1.4 ps=2.8
 .ends status_sense
