@@ -43,8 +43,4 @@ xlower15 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlower16 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlower17 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlower18 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-
-* plate parasitic
-* The upper bottom plate (vdd, 14,100 um2) lies over the core straps, taken as 0.04 fF/um2.
-cplate vdd vss 0.56p
 .ends bias_caps
