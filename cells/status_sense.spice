@@ -49,4 +49,9 @@ xmpr pull absent vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2 as
 xmpo status idle pull vccd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.4 as=0.2 pd=2.8 ps=1.4
 xmno status idle vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2 as=0.4 pd=1.4 ps=2.8
 xmnr status absent vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.2 as=0.4 pd=1.4 ps=2.8
+
+* status hold capacitor
+* While vccd comes up on a dead rail every device is still off, so status sits where its coupling
+* to vccd and to vss divides the ramp. This gate (about 4 um2) holds that under 50 mV (73 mV without).
+xmcap vss status vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.8 as=0.8 pd=4.8 ps=4.8
 .ends status_sense

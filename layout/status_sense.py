@@ -26,6 +26,7 @@ STRIPE = 0.4
 TRACK_PITCH, TRACK_W = 0.6, 0.32
 RING = 0.41
 RING_RIGHT = 22.71
+STATUS_X = 19.0
 VSS_X = RING_RIGHT - RING / 2           # vss tracks drop onto the ring's right side here
 
 
@@ -110,10 +111,11 @@ def p_tap(cell, x, y, width, stubs):
     stubs.append((middle, high + 0.06, "vss"))
 
 
-def channel(cell, stubs, top, reach):
+def channel(cell, stubs, top, reach, order=None):
     """Tracks on met2 below a row, one a net packed left to right, with a via under each stub.
 
-    reach gives, for nets that leave the block, the x that their track must run to.
+    reach gives, for nets that leave the block, the x that their track must run to, and order,
+    where given, puts each net on its own track in that order from the top.
     Returns the track centre of each net and the channel's lower edge.
     """
     nets = {}
@@ -127,13 +129,13 @@ def channel(cell, stubs, top, reach):
         elif len(xs) == 1:
             continue
         spans.append((low, high, net))
-    spans.sort()
+    spans.sort(key=lambda span: order.index(span[2]) if order else span)
     ends, centres = [], {}
     for low, high, net in spans:
-        for k, end in enumerate(ends):
-            if end + TRACK_PITCH < low:
-                ends[k] = high
-                break
+        free = [k for k, end in enumerate(ends) if end + TRACK_PITCH < low]
+        if free and not order:
+            k = free[0]
+            ends[k] = high
         else:
             k = len(ends)
             ends.append(high)
@@ -270,8 +272,23 @@ def main():
     implants(cell, strips)
     for strip in strips:
         stubs += strip.stubs
-    reach = {"vdd": vdd_x, "idle": idle_x, "vss": VSS_X, "vccd": 19.0, "status": 19.0}
-    centres_b, bottom_b = channel(cell, stubs, row_b - 0.7, reach)
+    reach = {"vdd": vdd_x, "idle": idle_x, "vss": VSS_X, "vccd": 19.0, "status": STATUS_X}
+    # status keeps a vss track between it and absent or vccd, whose rise would couple into it
+    # while vccd comes up on a dead rail.
+    order = ["vccd", "vdd", "idle", "absent", "vss", "status"]
+    centres_b, bottom_b = channel(cell, stubs, row_b - 0.7, reach, order)
+
+    # status hold capacitor
+    # An NMOS gate from status to vss, so that status stays low by capacitive division while
+    # vccd comes up on a dead rail and every device is still off.
+    row_c = bottom_b - 2.5
+    strip = Strip(cell, row_x + 1.0, row_c, 2.0, ["vss", ("status", 2.0), "vss"], "n")
+    implants(cell, [strip])
+    centres_c, _ = channel(cell, strip.stubs, row_c - 0.7, {"vss": VSS_X, "status": STATUS_X})
+    cell.box(MET1, STATUS_X - 0.15, centres_c["status"] - 0.16, STATUS_X + 0.15, centres_b["status"] + 0.16)
+    for centre in (centres_b["status"], centres_c["status"]):
+        via_stack(cell, STATUS_X, centre)
+
     cell.label(MET2, "vccd", 18.5, centres_b["vccd"])
     cell.label(MET2, "status", 18.5, centres_b["status"])
     cell.label(MET2, "absent", (row_x + 19.0) / 2, centres_b["absent"])
@@ -291,7 +308,7 @@ def main():
     # vss tap ring, with met1 over it, and the vss tracks into its right side
     ring_box = db.DBox(left, bottom_y - 0.91, RING_RIGHT, FINGER + 1.75)
     tap_ring(cell, ring_box, RING)
-    for centre in (centres_a["vss"], centres_b["vss"]):
+    for centre in (centres_a["vss"], centres_b["vss"], centres_c["vss"]):
         cell.box(VIA, VSS_X - 0.075, centre - 0.075, VSS_X + 0.075, centre + 0.075)
     cell.box(MET1, 0, bottom_y - 0.91, ring_box.right, bottom_y - 0.3)
     cell.label(MET1, "vss", 10.0, bottom_y - 0.6)
