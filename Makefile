@@ -1,5 +1,6 @@
 CONFIG := signoff/esd_clamp.toml
 CORE_CONFIG := signoff/shunt_core.toml
+LEAF_CONFIGS := signoff/driver.toml signoff/bias_caps.toml signoff/level_shift.toml signoff/status_sense.toml
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -32,10 +33,11 @@ layout:
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# both configurations run whole, even when the first fails
+# every configuration runs whole, even when one fails
 test: rtl unit layout
 	status=0; \
 	signoff run $(CORE_CONFIG) || status=$$?; \
+	for config in $(LEAF_CONFIGS); do signoff run $$config || status=$$?; done; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -318,3 +318,102 @@ testbench's own first runs. No requirement was eased.
      - None needed: the setup slack is 66 ns at a 100 ns clock, ten times
        faster than the tester's.
      - seq_setup_slack
+
+Fourth round: the second strike and every block drawn
+-----------------------------------------------------
+
+The landed clamp was run against a second strike on a live rail, and the plan
+for drawing every leaf was read by hand. Findings DR20 to DR25 come from that
+reading. The rows marked open are not yet fixed in the circuit, and each
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR20
+     - fatal
+     - A second 2 kV strike on a live rail fed through 10 Ohm lands while
+       the re-fire guard holds ``rc`` at ``vss`` and is not seen: 11.3 to
+       13.7 V at tt (3.3 V rail, gap 2.8 to 3.0 us), 12.7 V at ss_cold.
+     - Open. The guard is to give way to a strike by its slew, with a
+       bounded pull-down whose gate does not follow ``vdd``.
+     - the restrike bench and the rows restrike_peak and
+       restrike_coin_peak, at every corner, both temperatures and both ends
+       of the supply range (pending)
+   * - DR21
+     - serious
+     - A level trigger from the rail (a string of diode drops) cannot sit
+       between the 3.6 V rail and 6.0 V over the corners, and one that idles
+       within budget is far too slow for a strike.
+     - No level trigger.
+     - restrike rows; powered_no_latch
+   * - DR22
+     - serious
+     - A guard that yields above a rail level adds that level to the
+       detector's trip, and its pull-down is strongest when it should yield,
+       since ``clear`` is driven from ``vdd``.
+     - Open. The guard's pull-down is to be bounded above the release
+       return (0.5 to 1.5 mA through the edge capacitor) and far below a
+       strike's, and the guard device keeps its width as the clamp of
+       ``rc`` below ``vss``.
+     - restrike rows; strike_rc_low, powered_rc_low
+   * - DR23
+     - serious
+     - The drawn core's ``gate`` and ``bias`` rails were 1.2 um of met1 fed
+       from one end, about 29 Ohm over 278 um, or about 0.2 ns at the far
+       end of the 15 pF bottom gate.
+     - Both rails are 9 um of met1, 3.9 and 4.0 Ohm end to end (about
+       30 ps at the far end), stated beside the drawing and labelled at
+       both ends. Extraction is capacitance only, so the far-end label reads
+       the same node as the near one and the hand figure stands for the
+       resistance. The driver's ``on_n`` (2.4 Ohm) and ``gate`` (0.6 Ohm)
+       straps are stated the same way.
+     - strike bench turn-on; signoff run of the core and the driver
+   * - DR24
+     - serious
+     - A flat extraction of the drawn top has no core sense source and
+       renames inner nets, so inner-net rows cannot run on it.
+     - The top configuration will hold only rows read at pins and bench
+       sources.
+     - the top configuration, with the top level
+   * - DR25
+     - serious
+     - A fixed grid of second-strike gaps fine enough for the guard's window
+       is about 40 runs a case, hours of CI on the extracted core.
+     - The restrike bench measures the release and the guard's end at its
+       corner in a first run (which also lands a second strike 7 us after
+       the first) and lands four more at offsets from them. Only the
+       mid-guard run goes on 100 us for the latch figure.
+     - restrike bench; the dense sweep of gaps outside CI is not yet built
+   * - FR1
+     - minor
+     - Once its wire loads left the schematic, the status sense's output on
+       a dead rail rose from 35 to 73 mV on the schematic and to 0.139 V on
+       the first drawing, over the 0.1 V row, by coupling from the rising
+       ``vccd`` and ``absent`` tracks while every device is off.
+     - A 2/2 um NMOS gate from ``status`` to ``vss`` and a ``vss`` track
+       between ``status`` and those tracks: 55.8 mV extracted at ss_cold,
+       -20 C.
+     - status_dead_rail
+   * - FR2
+     - minor
+     - The replica slice drawn as a true slice of the stack (25 um fingers)
+       cannot be a six-hundredth of it.
+     - Three top and two bottom fingers, a hundred-and-twentieth of the
+       stack, with a 2.9 kOhm load that keeps the trip near 90 mA. The
+       status sense idles 6 pA more at tt.
+     - status_trip_current; replica_trip_current on the drawn status sense
+   * - FR3
+     - minor
+     - The driver's own gate-lag row is set by the 1.6 V rail at ss_cold
+       (2.67 ns extracted), so at 3.0 ns it would pass a driver four times
+       slower at tt and ff_hot.
+     - None in the row. The strike bench's turn-on (within 1 ns of the
+       strike's start) watches the fast corners.
+     - driver_gate_lag; the strike bench's ``on_ns``
