@@ -39,7 +39,9 @@ With both stack devices at 6,000 um the rail reached 6.33 V at 1.33 A at ss,
 85 C (shunt_on bench), against a 6.0 V budget. Widening only the top device to
 9,000 um gave 5.63 V, for 0.015 nA more idle current at tt, because the bottom
 device alone sets the rest current. The replica's top device grew to 15 um to
-keep a six-hundredth of the stack.
+keep a six-hundredth of the stack. Since the status sense was drawn, the
+replica is three top and two bottom fingers of the stack's 25 um, a
+hundred-and-twentieth of it.
 
 Hold capacitors too small
 -------------------------
@@ -342,3 +344,38 @@ runs from the rail, so the gate never sits far above it. Those points of the
 table now take the current at the highest gate step that the rail reaches,
 and the checks hold everywhere else. The schematic model bench then gave
 peak errors of 0.015 (tt), 0.052 (ss_cold) and 0.020 V (ff_hot).
+
+Second strike blind during the re-fire guard
+--------------------------------------------
+
+A second 2 kV strike on a live 3.3 V rail fed through 10 Ohm peaked at
+14.65 V at tt, -20 C, and 14.07 V at 85 C, when it landed at the first
+strike's release (restrike bench, every leaf but rc_detect extracted). Landed
+inside the hold or 7 us after the first strike it peaked at 4.84 to 5.31 V.
+The cause is the re-fire guard: its NMOS holds ``rc`` at ``vss`` for about
+360 ns after each release, and its gate ``clear`` comes from an inverter on
+``vdd``, so the pull-down grows with the strike and the detector never sees
+it. The fix planned is a guard with a bounded pull-down that holds ``rc``
+against the rail's return (0.5 to 1.5 mA through the edge capacitor) and is
+overrun by a strike's edge, with its gate on a node that does not follow
+``vdd``. It is not built yet, and the restrike rows are listed as unmet.
+
+Bench times lost between runs
+-----------------------------
+
+The first restrike deck computed each landing time with ``let`` and read it
+after the next ``tran``. A vector made by ``let`` belongs to the plot that is
+current at the time, so it was gone once the next run opened its own plot,
+and the measures of every run after the first failed. The deck now keeps
+every time in a control variable (``set``), which outlives the runs.
+
+Status on a dead rail after the wire loads left
+-----------------------------------------------
+
+Once the status sense's estimated wire loads left its schematic, its output
+with ``vdd`` absent and ``vccd`` rising rose from 35 to 73 mV on the
+schematic, and to 0.139 V on the first drawing, over the 0.1 V row. The
+rising ``vccd`` and ``absent`` tracks coupled onto ``status`` while every
+device was still off. A 2/2 um NMOS gate from ``status`` to ``vss`` and a
+``vss`` track between ``status`` and those tracks bring it to 55.8 mV on the
+extracted drawing (ss_cold, -20 C, status_sense_dead_rail bench).

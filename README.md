@@ -26,7 +26,7 @@ The patch's coin cell is always in place, so most strikes in the field land on a
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of this checkout (commit 896197d) with an empty HOME and a copy of the shared lock beside it (8 cores, 17 min 7 s in all, SIGNOFF PASS on both configurations), which builds the layout and runs `signoff run` on `signoff/shunt_core.toml` and then on `signoff/esd_clamp.toml`. The same run gives the datasheet's extracted columns and plots. In every whole-clamp figure shunt_core (the stack and its bias ladder) is its netlist extracted from the drawn layout, and every other block is its schematic with estimated wire loads. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
+The tables below are from one run of `.ci/run` on a clean clone of commit 896197d, before the driver, hold pair, level shifter and status sense were drawn, and they have not been brought to the drawn leaves yet. That run was made with an empty HOME and a copy of the shared lock beside it (8 cores, 17 min 7 s in all, SIGNOFF PASS on both configurations), which builds the layout and runs `signoff run` on `signoff/shunt_core.toml` and then on `signoff/esd_clamp.toml`. The same run gives the datasheet's extracted columns and plots. In every whole-clamp figure shunt_core (the stack and its bias ladder) is its netlist extracted from the drawn layout, and every other block is its schematic with estimated wire loads. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -69,6 +69,10 @@ The project's own rows cover what the locked limits do not: the strike on a live
 
 On a live rail the held clamp pulls the rail below its supply (lowest 2.08 V on a 3.6 V coin cell and 1.46 V on a 1.6 V one, both at ff_hot, 85 C), and the rail is back within 5% of its supply 4.2 us after the strike at worst (ff_hot, 85 C, 3.6 V, 10 Ohm feed). The coin-cell peak of 6.14 V misses the 6.0 V budget of the design review, though not the row, and is listed in `signoff/pending`. The turn-on, read at the core's ground pin, is 0.83 to 0.90 ns to 0.3 A. After an unpowered strike the detector lets go once, with at most 0.63 mA still flowing (ss_cold, 85 C). At ff_hot, 85 C the bench counts no `det_n` edge, because the rail has drained to 0.6 V by the release at 2.43 us and `det_n`, which follows it, stays inside the counting band. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`: 955 ns at 2.1 mA, one edge, peak 5.64 V. The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`.
 
+### Second strike
+
+A second 2 kV strike on a live rail is not yet clamped when it lands during the re-fire guard. The `restrike` bench lands it inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first strike, at offsets from the release and guard end that its first run measures at the corner. At tt, 3.3 V, 10 Ohm feed (`signoff sim signoff/esd_clamp.toml restrike --corner tt --at vdd=3.3`, every leaf but rc_detect extracted), the first strike peaks at 5.12 V (-20 C) and 5.31 V (85 C), the release comes 2.62 and 3.02 us after it, and the guard then holds `rc` for 360 ns. A second strike inside the hold peaks at 4.84 and 5.31 V and one 7 us after the first at 5.12 and 5.31 V, but one landed at the release peaks at 14.65 and 14.07 V, because the guard's pull-down has its gate on a node driven from `vdd` and so grows with the strike. The repair (the guard yields to a strike's slew with a bounded pull-down) is not built, and the restrike rows stand unmet in `signoff/pending`.
+
 ### Idle current by block
 
 The `idle_split` bench puts each block on its own 0 V sense source from the rail and takes the operating point with the logic supply up and the sequencer in reset (`signoff sim signoff/esd_clamp.toml idle_split --corner tt,ff_hot`, shunt_core extracted). No row reads it, so CI does not run it.
@@ -95,11 +99,26 @@ The `baseline` bench builds a plain RC clamp from the same detector and driver w
 
 In the kit's models a g5v0d10v5 NMOS idles by subthreshold conduction, not GIDL, and that current falls only about 2.5 times from the full rail to the stack's drain voltage near 1 V. The ladder, driver and detector then add to the stack's own share. So the stack wins by 1.1 times at tt and 1.5 times at ff_hot here, far from the fivefold of the stretch row. In silicon, where GIDL dominates when warm, the gain should be larger, but no figure here shows that.
 
-### Area
+### Drawn blocks and area
 
-The drawn core (`layout/shunt_core.py`) is 322.39 by 77.50 um, 24,985 um2: the stack as two rows of 25 um fingers (360 for the top device, 240 for the bottom) under met1 and met2 straps sized for 36 mA per um of width, a guard ring, and the ladder of six rungs and two dummies, each rung in its own p-well inside one deep n-well. The MIM hold pair is 28.5 pF a side, 36 units of 28 by 28 um, or 28,224 um2 of MIM before spacing. It does not yet fit over the core on met3 and met4, which is listed in `signoff/pending` until the top level is drawn.
+Every leaf but `rc_detect` and the schematic-only `ladder_wells` is drawn by its own klayout.db script in `layout/`, which `make layout` runs into `build/gds/`. Layers, rule values and the drawing primitives that the scripts share are in `layout/sky130.py`. Each drawn leaf signs off alone in its own configuration of kind analog (KLayout and Magic DRC, netgen LVS, and its own row on its extracted netlist), and every whole-clamp run in `signoff/esd_clamp.toml` uses its extracted netlist. `rc_detect` is not drawn yet, because the second-strike repair will change its guard, so it still runs as its schematic with estimated wire loads.
+
+| Block | Size (um) | Area (um2) | Own row, extracted | Fast nets, by hand |
+|---|---|---|---|---|
+| shunt_core | 322.39 x 93.48 | 30,137 | core_bias_window, 49.39 to 50.62% (3 sigma) | `gate` 3.9 Ohm, `bias` 4.0 Ohm end to end |
+| driver | 154.67 x 57.60 | 8,909 | driver_gate_lag at most 3.0 ns: 0.68 (tt), 2.67 (ss_cold), 0.67 (ff_hot) | `on_n` 2.4 Ohm, `gate` 0.6 Ohm |
+| bias_caps | 413.20 x 110.00 | 45,452 | bias_caps_share at least 45%: 45.92% worst (ss_cold, -20 C) | `vdd` spine 1.7 Ohm, `vss` spine 1.9 Ohm, `bias` sheet 0.19 Ohm |
+| level_shift | 10.06 x 40.45 | 407 | inj_release at most 25 ns: 10.9 (tt), 8.4 (ss_cold), 12.4 (ff_hot) | `inj_n` about 17 Ohm against its 500 kOhm pull-up |
+| status_sense | 23.87 x 55.81 | 1,332 | replica_trip_current 40 to 160 mA at the 3.3 V test rail: 91.4 (tt), 107.5 (ss_cold), 80.8 (ff_hot) | `sense` about 2.4 Ohm against its 2.9 kOhm load |
+| rc_detect | not drawn | | | |
+
+These figures come from each helper configuration's `signoff run` on this checkout's drawings (extracted layouts), made while the blocks were drawn. Extraction is capacitance only, so the resistances in the last column are hand figures, written beside each drawing. The core's `gate` and `bias` rails are now 9 um of met1 (they were 1.2 um and about 29 Ohm), which puts their far ends about 30 ps behind the near ones. Their far ends carry labels of the same net, so an extracted run reads the same node at both ends.
+
+The hold pair is drawn as three rows of fourteen columns of 28 by 28 um MIM units in the column order D ABBA ABBA ABBA D (A from `vdd` to `bias`, B from `bias` to `vss`, D a dummy tied to `vss`), with `bias` on every top plate. It is larger than the core that it should sit over on met3 and met4, which stays listed in `signoff/pending` until the top level is drawn. The status sense's replica is a true slice of the stack: three top and two bottom fingers of 25 um, a hundred-and-twentieth of it, with a 2.9 kOhm load that keeps the trip near 90 mA.
 
 ![shunt_core layout](doc/shunt_core_layout.png)
+
+![driver layout](doc/driver_layout.png)
 
 Magic's sky130 rules extract no p-well to deep n-well diode and no substrate to deep n-well diode outside a photodiode. We keep those junctions in every whole-clamp run this way: the ladder's inner nodes are ports of shunt_core (labelled on metal), and the junctions sit in `cells/ladder_wells.spice`, a schematic-only leaf that `cells/shunt.spice` hangs on those ports.
 
@@ -137,9 +156,9 @@ The project needs, on the machine:
 ## Use
 
 ```
-make layout     # build/gds/shunt_core.gds and doc/shunt_core_layout.png
+make layout     # build/gds/CELL.gds and doc/CELL_layout.png for every drawn leaf
 make sim        # the strike bench at the typical corner
-make test       # what CI runs: unit tests, the layout, both sign-off runs, the pending list
+make test       # what CI runs: unit tests, the layouts, every sign-off run, the pending list
 make bench BENCH=leak CORNER=ff_hot
 make crossings  # block and whole-clamp benches at the corner crossings, outside CI (about 7 minutes)
 make low_rc     # the unpowered strike with silicon's detector RC when hot, outside CI
