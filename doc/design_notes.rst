@@ -379,3 +379,51 @@ rising ``vccd`` and ``absent`` tracks coupled onto ``status`` while every
 device was still off. A 2/2 um NMOS gate from ``status`` to ``vss`` and a
 ``vss`` track between ``status`` and those tracks bring it to 55.8 mV on the
 extracted drawing (ss_cold, -20 C, status_sense_dead_rail bench).
+
+GIDL ratio out of reach in the kit's models
+-------------------------------------------
+
+The stretch row asks the clamp to idle at least five times below one plain
+shunt of the bottom device's size (6,000/0.8 um) at 3.6 V, 85 C, tt. Three
+attempts are on record, each from the gidl bench on that row's conditions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Stack
+     - Ratio
+     - Kept
+   * - 1 (first cut)
+     - top 9,000/0.5, bottom 6,000/0.5, schematic
+     - 1.74
+     - no, the idle current at tt and ff_hot was twice the budget
+   * - 2 (landed)
+     - top 9,000/0.5, bottom 6,000/0.8, core extracted
+     - 1.03
+     - yes, for the idle current
+   * - 3
+     - top 9,000/0.8, bottom 6,000/0.5 (lengths swapped), schematic
+     - 0.57 (clamp 63.8 nA against 36.5 nA)
+     - no, the strike peaks at 6.04 V at tt (5.42 V landed) because the
+       longer top gate pulls ``bias`` to 42.5% of the rail
+
+The cause is that in the kit's models a g5v0d10v5 NMOS idles by
+subthreshold conduction, not by GIDL. The BSIM4 GIDL term with the tt model
+card of the bin that a 25 um by 0.8 um finger uses (AGIDL = 5.06e-11,
+BGIDL = 1.058e9 V/m, CGIDL = 4000 V^3, EGIDL = 0.8 V, TOXE = 11.6 nm) gives
+
+  I_GIDL = AGIDL W (V_DS - EGIDL) / (3 TOXE) exp(-3 TOXE BGIDL / (V_DS - EGIDL)) V_DB^3 / (CGIDL + V_DB^3)
+
+or 0.547 pA for the 5,990 um of effective width at V_DS = 3.6 V, and about
+1e-19 pA at the 1.51 V that the bottom device holds inside the stack. The
+term has no temperature dependence. One op of the plain device in the gidl
+bench (tt, 3.6 V, 85 C, schematic, ``@m...[igidl]``) gives 0.548 pA, against
+36.5 nA of drain current, so GIDL is about 15 parts per million of the idle
+current. The stack then saves only what drain-induced barrier lowering gives
+between 3.6 V and the 1.51 V of ``mid``: the stack itself draws 29.6 nA
+against the plain device's 36.5 nA (shunt_leak bench, same conditions), and
+the ladder, driver, detector and status sense bring the clamp to 35.5 nA.
+The longer bottom device that keeps the idle current within budget has the
+weaker barrier lowering, which is why the ratio fell from 1.74 to 1.03. The
+row stays printed as missed.
