@@ -1,7 +1,7 @@
 # Draws shunt_core into build/gds/shunt_core.gds and its picture into doc/
 import klayout.db as db
 
-from sky130 import (DNWELL, NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2,
+from sky130 import (finger_stripe, DNWELL, NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2,
                     NSDM, PSDM, NPC, HVI, HVNTM, Cell, snap, area, ring, new_layout, write)
 
 # stack
@@ -39,20 +39,7 @@ RUNGS = 8                                # six rungs between two dummies
 
 
 def stripe(cell, x, role):
-    """A source or drain stripe at x, in a row drawn with its gate contacts below.
-
-    Outer stripes run on into the strap beyond the row and take vias up to the band over the far
-    half; inner stripes take vias up to the mid band over the near half.
-    """
-    low, high = cell.column(LICON, x + 0.06, x + 0.23, 0.2, FINGER - 0.2, 0.17, 0.34)
-    cell.box(LI, x + 0.06, low - 0.08, x + 0.23, high + 0.08)
-    cell.column(MCON, x + 0.06, x + 0.23, low, high, 0.17, 0.36)
-    if role == "outer":
-        cell.box(MET1, x, 0, x + SD, FINGER + 0.5)
-        cell.column(VIA, x + 0.07, x + 0.22, FINGER / 2 + 0.4, FINGER - 0.3, 0.15, 0.5)
-    else:
-        cell.box(MET1, x, 0, x + SD, FINGER - 0.1)
-        cell.column(VIA, x + 0.07, x + 0.22, 0.3, FINGER / 2 - 0.4, 0.15, 0.5)
+    finger_stripe(cell, x, role, FINGER, SD)
 
 
 def gate(cell, x, length):

@@ -60,6 +60,23 @@ class Cell:
                                            db.DVector(pitch, 0), db.DVector(0, 0), count, 1))
 
 
+def finger_stripe(cell, x, role, finger, width=0.29):
+    """A source or drain stripe at x of a row of fingers with their gate contacts below.
+
+    Outer stripes run on into the strap beyond the row and take vias up to the band over the far
+    half; inner stripes take vias up to the band over the near half.
+    """
+    low, high = cell.column(LICON, x + 0.06, x + 0.23, 0.2, finger - 0.2, 0.17, 0.34)
+    cell.box(LI, x + 0.06, low - 0.08, x + 0.23, high + 0.08)
+    cell.column(MCON, x + 0.06, x + 0.23, low, high, 0.17, 0.36)
+    if role == "outer":
+        cell.box(MET1, x, 0, x + width, finger + 0.5)
+        cell.column(VIA, x + 0.07, x + 0.22, finger / 2 + 0.4, finger - 0.3, 0.15, 0.5)
+    else:
+        cell.box(MET1, x, 0, x + width, finger - 0.1)
+        cell.column(VIA, x + 0.07, x + 0.22, 0.3, finger / 2 - 0.4, 0.15, 0.5)
+
+
 def snap(value):
     return round(value / 0.005) * 0.005
 

@@ -90,25 +90,15 @@ class Strip:
         self.stubs.append((middle, y - 0.18, net))
 
 
-def n_tap(cell, x, y, width, net, stubs):
-    """A contacted n-tap column of the well, with its stub."""
+def tap_column(cell, x, y, width, implant, net, stubs):
+    """A contacted tap column, with its stub."""
     cell.box(TAP, x, y, x + 0.41, y + width)
-    cell.box(NSDM, x - 0.125, y - 0.125, x + 0.535, y + width + 0.125)
+    cell.box(implant, x - 0.125, y - 0.125, x + 0.535, y + width + 0.125)
     middle = x + 0.205
     low, high = cell.column(LICON, middle - 0.085, middle + 0.085, y + 0.06, y + width - 0.06, 0.17, 0.34)
     cell.box(LI, middle - 0.085, low - 0.08, middle + 0.085, high + 0.08)
     low, high = cell.column(MCON, middle - 0.085, middle + 0.085, low, high, 0.17, 0.36)
     stubs.append((middle, high + 0.06, net))
-
-
-def p_tap(cell, x, y, width, stubs):
-    cell.box(TAP, x, y, x + 0.41, y + width)
-    cell.box(PSDM, x - 0.125, y - 0.125, x + 0.535, y + width + 0.125)
-    middle = x + 0.205
-    low, high = cell.column(LICON, middle - 0.085, middle + 0.085, y + 0.06, y + width - 0.06, 0.17, 0.34)
-    cell.box(LI, middle - 0.085, low - 0.08, middle + 0.085, high + 0.08)
-    low, high = cell.column(MCON, middle - 0.085, middle + 0.085, low, high, 0.17, 0.36)
-    stubs.append((middle, high + 0.06, "vss"))
 
 
 def channel(cell, stubs, top, reach, order=None):
@@ -232,7 +222,7 @@ def main():
     row_x = 5.2
     row_a = vdd_strap[0] - 2.0 - 1.0
     stubs = []
-    p_tap(cell, row_x, row_a, 1.0, stubs)
+    tap_column(cell, row_x, row_a, 1.0, PSDM, "vss", stubs)
     x = row_x + 1.0
     strips = [Strip(cell, x, row_a, 1.0, ["conduct", ("sense", 0.5), "nstack", ("sense", 0.5), "vss",
                                           ("conduct", 0.5), "idle"], "n")]
@@ -240,7 +230,7 @@ def main():
     strips.append(Strip(cell, x, row_a, 1.0, ["nstack", ("conduct", 0.5), "vdd"], "n"))
     x = strips[-1].box.right + 1.5
     well_a = x
-    n_tap(cell, x, row_a, 1.0, "vdd", stubs)
+    tap_column(cell, x, row_a, 1.0, NSDM, "vdd", stubs)
     x += 1.0
     strips.append(Strip(cell, x, row_a, 1.0, ["idle", ("conduct", 0.5), "vdd", ("sense", 0.5), "pstack",
                                               ("sense", 0.5), "conduct"], "p"))
@@ -257,14 +247,14 @@ def main():
     # NMOS na alone and no, nr in one strip, PMOS pa, pr, po in one strip in the vccd well.
     row_b = bottom_a - 2.0
     stubs = []
-    p_tap(cell, row_x, row_b, 1.0, stubs)
+    tap_column(cell, row_x, row_b, 1.0, PSDM, "vss", stubs)
     x = row_x + 1.0
     strips = [Strip(cell, x, row_b + 0.29, 0.42, ["absent", ("vdd", 4.0), "vss"], "n")]
     x = strips[-1].box.right + 0.7
     strips.append(Strip(cell, x, row_b, 1.0, ["vss", ("idle", 0.5), "status", ("absent", 0.5), "vss"], "n"))
     x = strips[-1].box.right + 1.5
     well_b = x
-    n_tap(cell, x, row_b, 1.0, "vccd", stubs)
+    tap_column(cell, x, row_b, 1.0, NSDM, "vccd", stubs)
     x += 1.0
     strips.append(Strip(cell, x, row_b, 1.0, ["absent", ("vdd", 1.0), "vccd", ("absent", 0.5), None,
                                               ("idle", 1.0), "status"], "p"))
