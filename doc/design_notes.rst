@@ -360,6 +360,39 @@ against the rail's return (0.5 to 1.5 mA through the edge capacitor) and is
 overrun by a strike's edge, with its gate on a node that does not follow
 ``vdd``. It is not built yet, and the restrike rows are listed as unmet.
 
+Two attempts were run on a scratch copy of the cells, at tt, 27 C, 3.3 V,
+10 Ohm feed (restrike bench, every leaf but rc_detect extracted), and neither
+is in the product yet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Guard
+     - Second peak at the release
+     - Mid-guard
+   * - landed
+     - 10 um NMOS, gate ``clear`` from an inverter on ``vdd``
+     - 14.65 V (-20 C), 14.07 V (85 C)
+     - 14.17 V (-20 C)
+   * - 1
+     - 20 um NMOS, ``clear`` clamped by two 2/0.5 um diode-connected NMOS
+     - 14.94 V
+     - not run
+   * - 2
+     - as 1 with 10/0.5 um diodes, and the ``clear`` inverter fed from a
+       reservoir node about 250 ns behind ``vdd`` (500 kOhm of
+       res_xhigh_po and a 0.97 pF MIM)
+     - 6.59 V
+     - 6.72 V (first strike 5.15 V, guard end 5.15 V)
+
+In attempt 1 the inverter's PMOS still drew from ``vdd``, so its current rose
+with the strike and lifted ``clear`` far above the narrow diodes' two
+thresholds. Attempt 2 bounds the guard and brings the blind window under the
+7.0 V row at tt, still above the 6.0 V budget. It has not been run at the
+other corners, rails and feeds, nor against the rows that it could move
+(powered, strike, leak, ramp), so it waits for the next change.
+
 Bench times lost between runs
 -----------------------------
 
