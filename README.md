@@ -71,7 +71,7 @@ On a live rail the held clamp pulls the rail below its supply (lowest 2.08 V on 
 
 ### Second strike
 
-A second 2 kV strike on a live rail is not yet clamped when it lands during the re-fire guard. The `restrike` bench lands it inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first strike, at offsets from the release and guard end that its first run measures at the corner. At tt, 3.3 V, 10 Ohm feed (`signoff sim signoff/esd_clamp.toml restrike --corner tt --at vdd=3.3`, every leaf but rc_detect extracted), the first strike peaks at 5.12 V (-20 C) and 5.31 V (85 C), the release comes 2.62 and 3.02 us after it, and the guard then holds `rc` for 360 ns. A second strike inside the hold peaks at 4.84 and 5.31 V and one 7 us after the first at 5.12 and 5.31 V, but one landed at the release peaks at 14.65 and 14.07 V, because the guard's pull-down has its gate on a node driven from `vdd` and so grows with the strike. The repair (the guard yields to a strike's slew with a bounded pull-down) is not built, and the restrike rows stand unmet in `signoff/pending`.
+A second 2 kV strike on a live rail is not yet clamped when it lands during the re-fire guard. The `restrike` bench lands it inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first strike, at offsets from the release and guard end that its first run measures at the corner. At tt, 3.3 V, 10 Ohm feed (`signoff sim signoff/esd_clamp.toml restrike --corner tt --at vdd=3.3`, every leaf but rc_detect extracted), the first strike peaks at 5.12 V (-20 C) and 5.31 V (85 C), the release comes 2.62 and 3.02 us after it, and the guard then holds `rc` for 360 ns. A second strike inside the hold peaks at 4.84 and 5.31 V and one 7 us after the first at 5.12 and 5.31 V, but one landed at the release peaks at 14.65 and 14.07 V (16.95 and 6.98 V through the coin cell's feed), because the guard's pull-down has its gate on a node driven from `vdd` and so grows with the strike. The repair (the guard yields to a strike's slew with a bounded pull-down) is not built, and the restrike rows stand unmet in `signoff/pending`.
 
 ### Idle current by block
 
