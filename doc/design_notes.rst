@@ -389,9 +389,12 @@ is in the product yet:
 In attempt 1 the inverter's PMOS still drew from ``vdd``, so its current rose
 with the strike and lifted ``clear`` far above the narrow diodes' two
 thresholds. Attempt 2 bounds the guard and brings the blind window under the
-7.0 V row at tt, still above the 6.0 V budget. It has not been run at the
-other corners, rails and feeds, nor against the rows that it could move
-(powered, strike, leak, ramp), so it waits for the next change.
+7.0 V row at tt, still above the 6.0 V budget. Through the coin cell's feed it
+gives 6.47 V at tt, 27 C (mid-guard), and at ss_cold, -20 C, 1.6 V it gives
+5.65 V (10 Ohm) and 4.98 V (coin), each the worst of the release, mid-guard
+and guard-end landings. It has not been run at ff_hot, at 85 C or on a 3.6 V
+rail, nor against the rows that it could move (powered, strike, leak, ramp),
+so it waits for the next change.
 
 Bench times lost between runs
 -----------------------------
