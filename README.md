@@ -71,7 +71,7 @@ On a live rail the held clamp pulls the rail below its supply (lowest 2.08 V on 
 
 ### Second strike
 
-A second 2 kV strike on a live rail is not yet clamped when it lands during the re-fire guard. The `restrike` bench lands it inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first strike, at offsets from the release and guard end that its first run measures at the corner. At tt, 3.3 V, 10 Ohm feed (`signoff sim signoff/esd_clamp.toml restrike --corner tt --at vdd=3.3`, every leaf but rc_detect extracted), the first strike peaks at 5.12 V (-20 C) and 5.31 V (85 C), the release comes 2.62 and 3.02 us after it, and the guard then holds `rc` for 360 ns. A second strike inside the hold peaks at 4.84 and 5.31 V and one 7 us after the first at 5.12 and 5.31 V, but one landed at the release peaks at 14.65 and 14.07 V (16.95 and 6.98 V through the coin cell's feed), because the guard's pull-down has its gate on a node driven from `vdd` and so grows with the strike. The repair (the guard yields to a strike's slew with a bounded pull-down) is not built, and the restrike rows stand unmet in `signoff/pending`.
+A second 2 kV strike on a live rail is not yet clamped when it lands during the re-fire guard. The `restrike` bench lands it inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first strike, at offsets from the release and guard end that its first run measures at the corner. At tt, 3.3 V, 10 Ohm feed (`signoff sim signoff/esd_clamp.toml restrike --corner tt --at vdd=3.3`, run while the core, driver, hold pair, level shifter and status sense were all extracted), the first strike peaks at 5.12 V (-20 C) and 5.31 V (85 C), the release comes 2.62 and 3.02 us after it, and the guard then holds `rc` for 360 ns. A second strike inside the hold peaks at 4.84 and 5.31 V and one 7 us after the first at 5.12 and 5.31 V, but one landed at the release peaks at 14.65 and 14.07 V (16.95 and 6.98 V through the coin cell's feed), because the guard's pull-down has its gate on a node driven from `vdd` and so grows with the strike. The repair (the guard yields to a strike's slew with a bounded pull-down) is not built, and the restrike rows stand unmet in `signoff/pending`.
 
 ### Idle current by block
 
@@ -101,7 +101,7 @@ In the kit's models a g5v0d10v5 NMOS idles by subthreshold conduction, not GIDL,
 
 ### Drawn blocks and area
 
-Every leaf but `rc_detect` and the schematic-only `ladder_wells` is drawn by its own klayout.db script in `layout/`, which `make layout` runs into `build/gds/`. Layers, rule values and the drawing primitives that the scripts share are in `layout/sky130.py`. Each drawn leaf signs off alone in its own configuration of kind analog (KLayout and Magic DRC, netgen LVS, and its own row on its extracted netlist), and every whole-clamp run in `signoff/esd_clamp.toml` uses its extracted netlist. `rc_detect` is not drawn yet, because the second-strike repair will change its guard, so it still runs as its schematic with estimated wire loads.
+Every leaf but `rc_detect` and the schematic-only `ladder_wells` is drawn by its own klayout.db script in `layout/`, which `make layout` runs into `build/gds/`. Layers, rule values and the drawing primitives that the scripts share are in `layout/sky130.py`. Each drawn leaf signs off alone in its own configuration of kind analog (KLayout and Magic DRC, netgen LVS, and its own row on its extracted netlist). In `signoff/esd_clamp.toml` only the core runs extracted so far. With the other four extracted, the model's idle extraction at ss_cold read a DC rail current of alternating sign, and the planted hold-pair fault (a schematic typo) no longer reached the simulated netlist, so those four run there as their schematics (without wire loads) until both are mended, which `signoff/pending` lists. `rc_detect` is not drawn yet, because the second-strike repair will change its guard, so it still runs as its schematic with estimated wire loads.
 
 | Block | Size (um) | Area (um2) | Own row, extracted | Fast nets, by hand |
 |---|---|---|---|---|
