@@ -54,6 +54,9 @@ xmhd det_n hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0
 * clear_n low, and clear holds rc at vss for a few hundred ns while clear_n climbs back through
 * 1.5 MOhm, so the rail's return to its supply cannot fire the detector again. fire is low at
 * rest and rises with the rail during a strike, so the guard stays off then.
+* The guard must give way to a second strike (design review DR20 to DR22): its pull-down is
+* bounded, so that a strike's edge through the edge capacitor overruns it, while it still holds
+* rc against the rail's slower return at release.
 xcq clear_n fire sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrq1 vdd q1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrq2 q1 q2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
@@ -64,15 +67,25 @@ xrq6 q5 clear_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 * node clamps as for hold_rc
 xmql clear_n vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
 xmqh clear_n vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* The clear inverter draws from reserve, which trails vdd by about 0.5 us (500 kOhm, 0.97 pF),
+* so a strike's rise does not reach clear and the guard's pull-down stays what it was at release.
+xrv1 vdd v1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrv2 v1 reserve vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xcv reserve vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * threshold near a third of the rail, so that clear rises only once clear_n is well below it
-xmqp clear clear_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmqp clear clear_n reserve vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmqn clear clear_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* two diode-connected NMOS cap clear near two thresholds whatever the rail, so the guard NMOS
+* sinks a bounded current; 10 um each so they hold clear against the inverter's PMOS
+xmqd1 clear clear qd vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xmqd2 qd qd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 * The guard NMOS also clamps rc to vss. A falling rail drags rc below vss through the edge
 * capacitor, and far below vss the bleed resistor's voltage coefficient turns its resistance
 * negative. Its drain junction and channel hold rc above -0.9 V at 4 mA (the injection PMOS
 * drain clamps rc to vdd the same way). The kit's junction diodes were not used because their
 * series resistance, divided by the area, leaves microamps of round-off on a node like rc.
-xmclr rc clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+* 20 um, so that with its gate capped near two thresholds it still holds rc at release.
+xmclr rc clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 
 * wire loads
 * det_n route to the driver, 50 um of met1 at 0.1 fF/um
