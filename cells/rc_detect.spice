@@ -1,4 +1,5 @@
 * RC strike detector with test injection, strike hold and re-fire guard
+* Junction areas and perimeters are the drawn ones, 0.4 um stripes with shared stripes split.
 .subckt rc_detect vdd vss inj_n fire on_n det_n
 
 * edge capacitor, about 0.97 pF, twenty times the rest of rc so that rc follows a rail step
@@ -14,11 +15,11 @@ xr2 r1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 * pull-down is about 240 times stronger in W/L and det_n falls a few hundred mV above the NMOS
 * threshold whatever the rail. Its width is set by the powered-strike peak, about 0.15 V lower
 * at 50 um than at 30 um, and it leaks 43 pA at tt with the rail across it.
-xmn det_n rc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=52.9 ps=52.9
-xmp det_n rc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xmn det_n rc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=12 as=12 pd=62.4 ps=62.4
+xmp det_n rc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.168 as=0.168 pd=1.64 ps=1.64
 
 * test injection, pulls rc to the rail against the 500 kOhm bleed
-xmi rc inj_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmi rc inj_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.8 as=0.8 pd=4.8 ps=4.8
 
 * strike hold
 * on_n falls when the clamp fires and stays low while it is on, so hold_rc starts near vss and
@@ -41,13 +42,13 @@ xrh13 h12 h13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh14 h13 h14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh15 h14 hold_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 * node clamps, minimum and long to vss since it sits off with the rail across it
-xmhl hold_rc vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xmhh hold_rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmhl hold_rc vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.168 as=0.084 pd=1.64 ps=0.82
+xmhh hold_rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
 * hold inverter, strong pull-up and long pull-down for a threshold above half the rail
-xmhp hold hold_rc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xmhn hold hold_rc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
+xmhp hold hold_rc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.8 as=0.8 pd=4.8 ps=4.8
+xmhn hold hold_rc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.168 as=0.168 pd=1.64 ps=1.64
 * holds det_n low, several times the detector pull-up
-xmhd det_n hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmhd det_n hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.8 as=0.8 pd=4.8 ps=4.8
 
 * re-fire guard
 * fire, the driver's first-stage output, falls at release two stages ahead of gate. It pulls
@@ -65,34 +66,25 @@ xrq4 q3 q4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrq5 q4 q5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrq6 q5 clear_n vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 * node clamps as for hold_rc
-xmql clear_n vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0
-xmqh clear_n vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xmql clear_n vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.168 as=0.084 pd=1.64 ps=0.82
+xmqh clear_n vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4
 * The clear inverter draws from reserve, which trails vdd by about 0.5 us (500 kOhm, 0.97 pF),
 * so a strike's rise does not reach clear and the guard's pull-down stays what it was at release.
 xrv1 vdd v1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrv2 v1 reserve vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xcv reserve vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * threshold near a third of the rail, so that clear rises only once clear_n is well below it
-xmqp clear clear_n reserve vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmqn clear clear_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmqp clear clear_n reserve vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
+xmqn clear clear_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.8 as=0.8 pd=4.8 ps=4.8
 * two diode-connected NMOS cap clear near two thresholds whatever the rail, so the guard NMOS
 * sinks a bounded current; 10 um each so they hold clear against the inverter's PMOS
-xmqd1 clear clear qd vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
-xmqd2 qd qd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xmqd1 clear clear qd vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=4 as=2 pd=20.8 ps=10.4
+xmqd2 qd qd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2 as=4 pd=10.4 ps=20.8
 * The guard NMOS also clamps rc to vss. A falling rail drags rc below vss through the edge
 * capacitor, and far below vss the bleed resistor's voltage coefficient turns its resistance
 * negative. Its drain junction and channel hold rc above -0.9 V at 4 mA (the injection PMOS
 * drain clamps rc to vdd the same way). The kit's junction diodes were not used because their
 * series resistance, divided by the area, leaves microamps of round-off on a node like rc.
 * 20 um, so that with its gate capped near two thresholds it still holds rc at release.
-xmclr rc clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
-
-* wire loads
-* det_n route to the driver, 50 um of met1 at 0.1 fF/um
-cdet det_n vss 5f
-* hold_rc, hold, clear_n and clear are local, about 30 um of met1 each
-chold_rc hold_rc vss 3f
-chold hold vss 3f
-cclear_n clear_n vss 3f
-cclear clear vss 3f
+xmclr rc clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=4 as=8 pd=20.8 ps=41.6
 .ends rc_detect
