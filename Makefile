@@ -1,6 +1,6 @@
 CONFIG := signoff/esd_clamp.toml
 CORE_CONFIG := signoff/shunt_core.toml
-LEAF_CONFIGS := signoff/driver.toml signoff/bias_caps.toml signoff/level_shift.toml signoff/status_sense.toml
+LEAF_CONFIGS := signoff/rc_detect.toml signoff/driver.toml signoff/bias_caps.toml signoff/level_shift.toml signoff/status_sense.toml
 CORNER ?= tt
 PYTHON ?= python3
 

@@ -3,8 +3,9 @@ restrike: a second 2 kV HBM strike on a live rail, landed relative to the first 
 .include $ROOT/cells/esd_clamp.spice
 .param tstrike = 2u
 .param tsecond = 9u
-.param rfeed = 10
-.param lfeed = 1p
+* feed: 10 Ohm for coin = 0, the coin cell's 20 Ohm and 5 nH for coin = 1
+.param rfeed = {coin > 0.5 ? 20 : 10}
+.param lfeed = {coin > 0.5 ? 5n : 1p}
 
 .include $ROOT/benches/powered_network.spice
 
@@ -23,10 +24,10 @@ lhbm2 hbm2_l vdd 6.8u
 .control
 save v(vdd) v(xdut.gate) v(xdut.xdetect.rc) v(xdut.xdetect.clear) i(vclamp)
 
-* Each feed runs first with the second strike 7 us after the first, well clear of the hold and
-* guard. That run measures the release and the guard's end, and four more runs land the second
-* strike inside the hold, at the release, in the middle of the guard and at its end. Only the
-* mid-guard run goes on for the 100 us that the latch figure needs.
+* The first run lands the second strike 7 us after the first, well clear of the hold and guard.
+* It measures the release and the guard's end, and four more runs land the second strike inside
+* the hold, at the release, in the middle of the guard and at its end. Only the mid-guard run
+* goes on for the 100 us that the latch figure needs.
 * Times are kept in control variables, because a vector made by let lives in the plot of the
 * run before and is gone once the next run starts.
 let t_value = t_strike + 7u
@@ -42,113 +43,102 @@ set t_first_end = "$&t_value"
 set t_first = "$&t_strike"
 set rail_v = "$&supply_v"
 
-foreach rf 10 20
-  if $rf = 20
-    set tag = coin
-    set lf = 5n
-  else
-    set tag = line
-    set lf = 1p
-  end
-  alterparam rfeed = $rf
-  alterparam lfeed = $lf
-  alterparam tsecond = $t_later
-  reset
+* first strike, and a second one 7 us later
+alterparam tsecond = $t_later
+reset
+tran 1n $t_first_stop 0 2n
+meas tran m_first_v max v(vdd) from=$t_first to=$t_later
+meas tran m_later_v max v(vdd) from=$t_later to=$t_first_stop
+meas tran m_idle_a find i(vclamp) at=$t_idle
+let gate_share = v(xdut.gate) / $rail_v
+meas tran m_release_s when gate_share=0.45 fall=1 from=$t_watch
+meas tran m_guard_s when v(xdut.xdetect.clear)=0.6 fall=1 from=m_release_s
+meas tran m_gate_end find gate_share at=$t_first_end
+meas tran m_rc_min min v(xdut.xdetect.rc)
+let rc_below = v(vdd) - v(xdut.xdetect.rc)
+meas tran m_rc_below min rc_below
+set release = "$&m_release_s"
+set guard = "$&m_guard_s"
+set idle = "$&m_idle_a"
+set worst_v = "$&m_later_v"
+set gate_end = "$&m_gate_end"
+set rc_min = "$&m_rc_min"
+set rc_below = "$&m_rc_below"
+let release_us = 1e6 * (m_release_s - $t_first)
+let guard_ns = 1e9 * (m_guard_s - m_release_s)
+let later_after_guard_us = 1e6 * ($t_later - m_guard_s)
+echo "first_peak_v = $&m_first_v"
+echo "release_us = $&release_us"
+echo "guard_ns = $&guard_ns"
+echo "later_after_guard_us = $&later_after_guard_us"
+echo "peak_later_v = $&m_later_v"
 
-  * first strike, and a second one 7 us later
-  tran 1n $t_first_stop 0 2n
-  meas tran m_first_v max v(vdd) from=$t_first to=$t_later
-  meas tran m_later_v max v(vdd) from=$t_later to=$t_first_stop
-  meas tran m_idle_a find i(vclamp) at=$t_idle
+* second strike inside the hold, at the release, mid-guard and at the guard's end
+foreach gap 1 2 3 4
+  if $gap = 1
+    set name = hold
+    let t_value = ($t_first + $release) / 2
+  end
+  if $gap = 2
+    set name = release
+    let t_value = $release
+  end
+  if $gap = 3
+    set name = mid_guard
+    let t_value = ($release + $guard) / 2
+  end
+  if $gap = 4
+    set name = guard_end
+    let t_value = $guard
+  end
+  set t_second = "$&t_value"
+  let t_value = $t_second + 7u
+  set t_end = "$&t_value"
+  let t_value = $t_second + 7u + 10n
+  set t_stop = "$&t_value"
+  if $gap = 3
+    let t_value = $t_second + 100u
+    set t_after = "$&t_value"
+    let t_value = $t_second + 100u + 10n
+    set t_stop = "$&t_value"
+  end
+  alterparam tsecond = $t_second
+  reset
+  if $gap = 3
+    * on to the latch figure, 100 us after the second strike; a 20 ns step limit moves the peak
+    * by under 1 mV against 5 ns, and the rail is at rest long before the current is read
+    tran 1n $t_stop 0 20n
+    meas tran m_after_a find i(vclamp) at=$t_after
+    let excess_na = 1e9 * (m_after_a - 2 * $idle)
+    echo "after_excess_na = $&excess_na"
+  else
+    tran 1n $t_stop 0 5n
+  end
+  meas tran m_second_v max v(vdd) from=$t_second to=$t_stop
   let gate_share = v(xdut.gate) / $rail_v
-  meas tran m_release_s when gate_share=0.45 fall=1 from=$t_watch
-  meas tran m_guard_s when v(xdut.xdetect.clear)=0.6 fall=1 from=m_release_s
-  meas tran m_gate_end find gate_share at=$t_first_end
+  meas tran m_gate_end find gate_share at=$t_end
   meas tran m_rc_min min v(xdut.xdetect.rc)
   let rc_below = v(vdd) - v(xdut.xdetect.rc)
   meas tran m_rc_below min rc_below
-  set release = "$&m_release_s"
-  set guard = "$&m_guard_s"
-  set idle = "$&m_idle_a"
-  set worst_v = "$&m_later_v"
-  set gate_end = "$&m_gate_end"
-  set rc_min = "$&m_rc_min"
-  set rc_below = "$&m_rc_below"
-  let release_us = 1e6 * (m_release_s - $t_first)
-  let guard_ns = 1e9 * (m_guard_s - m_release_s)
-  let later_after_guard_us = 1e6 * ($t_later - m_guard_s)
-  echo "{$tag}_first_peak_v = $&m_first_v"
-  echo "{$tag}_release_us = $&release_us"
-  echo "{$tag}_guard_ns = $&guard_ns"
-  echo "{$tag}_later_after_guard_us = $&later_after_guard_us"
-  echo "{$tag}_peak_later_v = $&m_later_v"
-
-  * second strike inside the hold, at the release, mid-guard and at the guard's end
-  foreach gap 1 2 3 4
-    if $gap = 1
-      set name = hold
-      let t_value = ($t_first + $release) / 2
-    end
-    if $gap = 2
-      set name = release
-      let t_value = $release
-    end
-    if $gap = 3
-      set name = mid_guard
-      let t_value = ($release + $guard) / 2
-    end
-    if $gap = 4
-      set name = guard_end
-      let t_value = $guard
-    end
-    set t_second = "$&t_value"
-    let t_value = $t_second + 7u
-    set t_end = "$&t_value"
-    let t_value = $t_second + 7u + 10n
-    set t_stop = "$&t_value"
-    if $gap = 3
-      let t_value = $t_second + 100u
-      set t_after = "$&t_value"
-      let t_value = $t_second + 100u + 10n
-      set t_stop = "$&t_value"
-    end
-    alterparam tsecond = $t_second
-    reset
-    if $gap = 3
-      * on to the latch figure, 100 us after the second strike
-      tran 1n $t_stop 0 5n
-      meas tran m_after_a find i(vclamp) at=$t_after
-      let excess_na = 1e9 * (m_after_a - 2 * $idle)
-      echo "{$tag}_after_excess_na = $&excess_na"
-    else
-      tran 1n $t_stop 0 2n
-    end
-    meas tran m_second_v max v(vdd) from=$t_second to=$t_stop
-    let gate_share = v(xdut.gate) / $rail_v
-    meas tran m_gate_end find gate_share at=$t_end
-    meas tran m_rc_min min v(xdut.xdetect.rc)
-    let rc_below = v(vdd) - v(xdut.xdetect.rc)
-    meas tran m_rc_below min rc_below
-    echo "{$tag}_peak_{$name}_v = $&m_second_v"
-    if m_second_v > $worst_v
-      set worst_v = "$&m_second_v"
-    end
-    if m_gate_end > $gate_end
-      set gate_end = "$&m_gate_end"
-    end
-    if m_rc_min < $rc_min
-      set rc_min = "$&m_rc_min"
-    end
-    if m_rc_below < $rc_below
-      set rc_below = "$&m_rc_below"
-    end
+  echo "peak_{$name}_v = $&m_second_v"
+  if m_second_v > $worst_v
+    set worst_v = "$&m_second_v"
   end
-
-  let gate_end_pct = 100 * $gate_end
-  echo "{$tag}_second_peak_v = $worst_v"
-  echo "{$tag}_gate_end_pct = $&gate_end_pct"
-  echo "{$tag}_rc_min_v = $rc_min"
-  echo "{$tag}_rc_below_rail_v = $rc_below"
+  if m_gate_end > $gate_end
+    set gate_end = "$&m_gate_end"
+  end
+  if m_rc_min < $rc_min
+    set rc_min = "$&m_rc_min"
+  end
+  if m_rc_below < $rc_below
+    set rc_below = "$&m_rc_below"
+  end
 end
+
+let gate_end_pct = 100 * $gate_end
+echo "second_peak_v = $worst_v"
+echo "gate_end_pct = $&gate_end_pct"
+echo "rc_min_v = $rc_min"
+echo "rc_below_rail_v = $rc_below"
 .endc
 .end

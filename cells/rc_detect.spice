@@ -76,15 +76,16 @@ xcv reserve vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * threshold near a third of the rail, so that clear rises only once clear_n is well below it
 xmqp clear clear_n reserve vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
 xmqn clear clear_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.8 as=0.8 pd=4.8 ps=4.8
-* two diode-connected NMOS cap clear near two thresholds whatever the rail, so the guard NMOS
-* sinks a bounded current; 10 um each so they hold clear against the inverter's PMOS
-xmqd1 clear clear qd vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=4 as=2 pd=20.8 ps=10.4
-xmqd2 qd qd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2 as=4 pd=10.4 ps=20.8
+* clear sits on a diode-connected NMOS that the guard NMOS mirrors 30 to 1, so the guard sinks
+* a bounded current set by the inverter's PMOS, and not a current that grows
+* with the threshold as a gate capped at two thresholds did (cold corners then hid a second
+* strike, restrike bench). A smaller ratio let the coin cell's return re-fire the clamp at
+* ff_hot.
+xmqd clear clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.4 as=0.4 pd=2.8 ps=2.8
 * The guard NMOS also clamps rc to vss. A falling rail drags rc below vss through the edge
 * capacitor, and far below vss the bleed resistor's voltage coefficient turns its resistance
 * negative. Its drain junction and channel hold rc above -0.9 V at 4 mA (the injection PMOS
 * drain clamps rc to vdd the same way). The kit's junction diodes were not used because their
 * series resistance, divided by the area, leaves microamps of round-off on a node like rc.
-* 20 um, so that with its gate capped near two thresholds it still holds rc at release.
-xmclr rc clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=4 as=8 pd=20.8 ps=41.6
+xmclr rc clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=8 as=8 pd=41.6 ps=41.6
 .ends rc_detect

@@ -18,8 +18,8 @@ HOLD_N = (0.42, 2.0)                     # xmhn
 HOLD_PULL = (2.0, 0.5)                   # xmhd
 CLEAR_P = (1.0, 0.5)                     # xmqp
 CLEAR_N = (2.0, 0.5)                     # xmqn
-CAP_DIODE = (10.0, 0.5)                  # xmqd1, xmqd2
-GUARD_N = (10.0, 0.5, 2)                 # xmclr, finger width, length and fingers
+CAP_DIODE = (1.0, 0.5)                   # xmqd
+GUARD_N = (10.0, 0.5, 3)                 # xmclr, finger width, length and fingers
 GAP = 0.7                                # between strips
 
 # resistors
@@ -48,7 +48,7 @@ CUT, CUT_PITCH, CUT_INSET = 0.2, 1.0, 0.3
 # channel
 # One met2 track a net from the bottom up, device stubs on met1 from above, and resistor heads
 # and capacitor plates on met3 from below. Tracks 1 um wide carry the fast currents.
-ORDER = ["rc", "vdd", "reserve", "clear_n", "hold_rc", "vss", "qd", "clear", "hold", "inj_n", "det_n"]
+ORDER = ["rc", "vdd", "reserve", "clear_n", "hold_rc", "vss", "clear", "hold", "inj_n", "det_n"]
 WIDE = {"rc": 1.0, "vdd": 1.0, "vss": 1.0, "det_n": 1.0}
 TRACK, SPACE = 0.4, 0.3
 RING = 0.41
@@ -185,7 +185,7 @@ def main():
         (HOLD_N[0], ["hold", ("hold_rc", HOLD_N[1]), "vss"]),
         (HOLD_PULL[0], ["det_n", ("hold", HOLD_PULL[1]), "vss"]),
         (CLEAR_N[0], ["clear", ("clear_n", CLEAR_N[1]), "vss"]),
-        (CAP_DIODE[0], ["clear", ("clear", CAP_DIODE[1]), "qd", ("qd", CAP_DIODE[1]), "vss"]),
+        (CAP_DIODE[0], ["clear", ("clear", CAP_DIODE[1]), "vss"]),
         (DETECT_N[0], fingers(DETECT_N[2], DETECT_N[1], "rc", "det_n", "vss")),
         (GUARD_N[0], fingers(GUARD_N[2], GUARD_N[1], "clear", "vss", "rc")),
     ]
