@@ -352,49 +352,62 @@ A second 2 kV strike on a live 3.3 V rail fed through 10 Ohm peaked at
 14.65 V at tt, -20 C, and 14.07 V at 85 C, when it landed at the first
 strike's release (restrike bench, every leaf but rc_detect extracted). Landed
 inside the hold or 7 us after the first strike it peaked at 4.84 to 5.31 V.
-The cause is the re-fire guard: its NMOS holds ``rc`` at ``vss`` for about
-360 ns after each release, and its gate ``clear`` comes from an inverter on
-``vdd``, so the pull-down grows with the strike and the detector never sees
-it. The fix planned is a guard with a bounded pull-down that holds ``rc``
-against the rail's return (0.5 to 1.5 mA through the edge capacitor) and is
-overrun by a strike's edge, with its gate on a node that does not follow
-``vdd``. It is not built yet, and the restrike rows are listed as unmet.
+The cause was the re-fire guard. Its NMOS held ``rc`` at ``vss`` for about
+360 ns after each release, and its gate ``clear`` came from an inverter on
+``vdd``, so the pull-down grew with the strike and the detector never saw it.
 
-Two attempts were run on a scratch copy of the cells, at tt, 27 C, 3.3 V,
-10 Ohm feed (restrike bench, every leaf but rc_detect extracted), and neither
-is in the product yet:
+On a live rail a strike does not slew as fast as on a dead one. The hold pair
+and the core put about 60 pF on the rail, so the first nanosecond of a
+second strike rises at about 2.5 V/ns and pushes about 2.4 mA through the
+edge capacitor, only two to three times the rail's return at release. The
+guard therefore needs a pull-down that is bounded as a current, not as a
+voltage. Four attempts were run, the first three on scratch copies of the
+cells:
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - Guard
-     - Second peak at the release
-     - Mid-guard
+     - Worst second peak
    * - landed
      - 10 um NMOS, gate ``clear`` from an inverter on ``vdd``
-     - 14.65 V (-20 C), 14.07 V (85 C)
-     - 14.17 V (-20 C)
+     - 14.65 V (tt, -20 C, 10 Ohm, at the release)
    * - 1
      - 20 um NMOS, ``clear`` clamped by two 2/0.5 um diode-connected NMOS
-     - 14.94 V
-     - not run
+     - 14.94 V (tt, 27 C, 10 Ohm)
    * - 2
      - as 1 with 10/0.5 um diodes, and the ``clear`` inverter fed from a
-       reservoir node about 250 ns behind ``vdd`` (500 kOhm of
+       node ``reserve`` about 250 ns behind ``vdd`` (500 kOhm of
        res_xhigh_po and a 0.97 pF MIM)
-     - 6.59 V
-     - 6.72 V (first strike 5.15 V, guard end 5.15 V)
+     - 6.72 V at tt, 27 C, but 7.66 V at tt, -20 C and 7.16 V at ff_hot,
+       -20 C (10 Ohm, mid-guard)
+   * - 3
+     - as 2 with the guard NMOS at 6 um
+     - 6.28 V (ss_cold, 85 C, 3.6 V, coin feed, mid-guard); the coin
+       cell's return lifted ``rc`` to 0.51 V at ff_hot, 85 C
+   * - 4 (built)
+     - ``clear`` on one 1/0.5 um diode-connected NMOS that the 30 um guard
+       NMOS mirrors, inverter on ``reserve``
+     - 6.26 V (ss_cold, 85 C, 3.6 V, coin feed, mid-guard), where the first
+       strike alone peaks at 6.16 V; the coin cell's return lifts ``rc`` to
+       0.31 V at ff_hot, 85 C
 
-In attempt 1 the inverter's PMOS still drew from ``vdd``, so its current rose
-with the strike and lifted ``clear`` far above the narrow diodes' two
-thresholds. Attempt 2 bounds the guard and brings the blind window under the
-7.0 V row at tt, still above the 6.0 V budget. Through the coin cell's feed it
-gives 6.47 V at tt, 27 C (mid-guard), and at ss_cold, -20 C, 1.6 V it gives
-5.65 V (10 Ohm) and 4.98 V (coin), each the worst of the release, mid-guard
-and guard-end landings. It has not been run at ff_hot, at 85 C or on a 3.6 V
-rail, nor against the rows that it could move (powered, strike, leak, ramp),
-so it waits for the next change.
+With two diodes the gate sits near two thresholds, so the guard's
+overdrive is about one threshold and its current rises with the threshold
+and the mobility at cold corners, where the detector also trips highest. A
+one-diode mirror sets the guard current by the inverter's PMOS instead. A
+mirror ratio of 10 let the coin cell's return at release re-fire the clamp at
+ff_hot, 85 C (gate back to 58% of the rail), 20 held with ``rc`` at 0.50 V,
+and 30 holds it at 0.31 V. A slower gate fall at release (the driver's last
+pull-down at 4/1 um in place of 20/0.5 um) was also tried with attempt 2 and
+made the release landing worse (8.90 V at tt, -20 C), since the gate was
+still half on when the strike came. Attempts 2 to 4 were run with ngspice on
+the restrike bench's netlist (shunt_core extracted, the other leaves as
+schematics), landing the second strike at the release and in the middle of
+the guard only, at the corners and feeds where each was expected to be
+worst. The built guard's figures at every corner, rail and feed are those of
+the restrike rows in the CI run.
 
 Bench times lost between runs
 -----------------------------
