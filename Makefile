@@ -7,7 +7,7 @@ PYTHON ?= python3
 RTL := rtl/clamp_selftest.sv
 COSIM := build/rtl/clamp_selftest.vvp
 
-.PHONY: all rtl sim unit test bench layout crossings low_rc schematic datasheet flow selftest_gates clean
+.PHONY: all rtl sim unit test bench layout crossings low_rc restrike_sweep schematic datasheet flow selftest_gates clean
 
 all: rtl layout
 
@@ -59,6 +59,13 @@ low_rc: rtl layout
 	sed '/res_xhigh_po/ s/ l=34$$/ l=29.24/' cells/rc_detect.spice > build/low_rc/rc_detect.spice
 	test $$(grep -c res_xhigh_po cells/rc_detect.spice) -eq $$(grep -c 'l=29.24$$' build/low_rc/rc_detect.spice)
 	signoff sim benches/low_rc.toml strike --corner ff_hot_low_rc --out build/signoff/low_rc
+
+# dense sweep of second-strike gaps on both feeds, outside CI; doc/restrike_sweep.rst comes from
+# this run. Among the tt cases the guard is worst at 3.6 V and -20 C.
+restrike_sweep: layout
+	signoff sim $(CONFIG) restrike_sweep --corner tt --samples 0 --at vdd=3.6 --at temp=-20 --at coin=0,1 \
+		-j 2 --out build/signoff/restrike_sweep
+	$(PYTHON) benches/restrike_sweep_table.py build/signoff/restrike_sweep doc/restrike_sweep.rst
 
 # every row's bench on the schematics, for the datasheet's side-by-side columns, outside CI
 ROW_BENCHES := strike ramp leak bias startup selftest gidl recovery powered powered_hold baseline \
