@@ -72,8 +72,9 @@ def read_log(text, source="run.log"):
     worst_gap, worst_peak = max(landings, key=lambda landing: landing[1])
     if not math.isclose(worst_peak, figures["worst_peak_v"], rel_tol=1e-5) or \
             not math.isclose(worst_gap, figures["worst_gap_ns"], rel_tol=1e-5):
-        raise SweepError(f"{source}: worst {figures['worst_peak_v']:g} V at {figures['worst_gap_ns']:g} ns "
-                         f"is not the table's {worst_peak:g} V at {worst_gap:g} ns")
+        printed = f"{figures['worst_peak_v']:g} V at {figures['worst_gap_ns']:g} ns"
+        raise SweepError(f"{source}: worst {printed} is not the table's "
+                         f"{worst_peak:g} V at {worst_gap:g} ns")
 
     summary = {name: figures[name] for name in SUMMARY_NAMES}
     return summary, landings
@@ -84,8 +85,10 @@ def read_conditions(folder_name):
     matches = list(CONDITION.finditer(folder_name))
     conditions = {key: float(value) for key, value in (match.groups() for match in matches)}
     missing = [key for key in ("coin", "temp", "vdd") if key not in conditions]
-    if missing or matches[0].start() == 0:
-        raise SweepError(f"run folder {folder_name!r}: no corner or no {', '.join(missing)}")
+    if missing:
+        raise SweepError(f"run folder {folder_name!r}: no {', '.join(missing)}")
+    if matches[0].start() == 0:
+        raise SweepError(f"run folder {folder_name!r}: no corner")
     conditions["corner"] = folder_name[:matches[0].start()]
     return conditions
 
@@ -118,7 +121,8 @@ def read_run(folder):
             runs[coin] = (conditions, *read_log(handle.read(), log))
     absent = [coin for coin in FEEDS if coin not in runs]
     if absent:
-        raise SweepError(f"{folder}: no run log for coin = {', '.join(str(coin) for coin in absent)}")
+        coins = ", ".join(str(coin) for coin in absent)
+        raise SweepError(f"{folder}: no run log for coin = {coins}")
     shared = {(conditions["corner"], conditions["temp"], conditions["vdd"])
               for conditions, _, _ in runs.values()}
     if len(shared) != 1:
@@ -164,7 +168,8 @@ def render(runs, netlists):
     paragraphs = [
         f"A second 2 kV HBM strike was landed on a live rail at many gaps after a first one, by "
         f"``make {BENCH}`` (``benches/{BENCH}.sp``, outside CI). The run was made at the "
-        f"{conditions['corner']} corner on a {conditions['vdd']:g} V rail at {conditions['temp']:g} C, "
+        f"{conditions['corner']} corner on a {conditions['vdd']:g} V rail "
+        f"at {conditions['temp']:g} C, "
         f"once through each feed (the 10 Ohm line, and the coin cell's 20 Ohm and 5 nH), "
         f"with no mismatch. {blocks}.",
         "Each feed's first run carries the first strike alone and measures its release (the gate "
@@ -207,7 +212,8 @@ def render(runs, netlists):
     for gap in sorted(peaks):
         rows.append([gap_text(gap)] + [f"{peaks[gap][coin]:.3f}" if coin in peaks[gap] else ""
                                        for coin in sorted(FEEDS)])
-    header = ["Gap (ns)"] + [f"Peak, {FEEDS[coin].split(',')[0]} feed (V)" for coin in sorted(FEEDS)]
+    header = ["Gap (ns)"] + [f"Peak, {FEEDS[coin].split(',')[0]} feed (V)"
+                             for coin in sorted(FEEDS)]
     lines += list_table("Peak rail of the second strike against its gap", header, rows)
     return "\n".join(lines) + "\n"
 
