@@ -60,8 +60,8 @@ low_rc: rtl layout
 	test $$(grep -c res_xhigh_po cells/rc_detect.spice) -eq $$(grep -c 'l=29.24$$' build/low_rc/rc_detect.spice)
 	signoff sim benches/low_rc.toml strike --corner ff_hot_low_rc --out build/signoff/low_rc
 
-# dense sweep of second-strike gaps on both feeds, outside CI; doc/restrike_sweep.rst comes from
-# this run. Among the tt cases the guard is worst at 3.6 V and -20 C.
+# dense sweep of second-strike gaps on both feeds, outside CI (about 10 minutes on 2 cores);
+# doc/restrike_sweep.rst comes from this run. Among the tt cases the guard is worst at 3.6 V, -20 C.
 restrike_sweep: layout
 	signoff sim $(CONFIG) restrike_sweep --corner tt --samples 0 --at vdd=3.6 --at temp=-20 --at coin=0,1 \
 		-j 2 --out build/signoff/restrike_sweep
