@@ -84,6 +84,11 @@ dowhile $pick > 0
     set gap = $coarse_gap
     let t_value = $coarse_step + 1
     set coarse_step = "$&t_value"
+    * a fine gap on the coarse grid is not landed twice
+    if $fine_gap = $coarse_gap
+      let t_value = $fine_step + 1
+      set fine_step = "$&t_value"
+    end
   end
   if $pick = 2
     set gap = $fine_gap
