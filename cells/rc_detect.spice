@@ -23,7 +23,7 @@ xmi rc inj_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.8 as=0.8 p
 
 * strike hold
 * on_n falls when the clamp fires and stays low while it is on, so hold_rc starts near vss and
-* climbs back to the rail through 3.75 MOhm. The hold ends when it passes the inverter threshold.
+* climbs back to the rail through 3.25 MOhm. The hold ends when it passes the inverter threshold.
 * On an unpowered rail on_n never rises, and hold_rc lags the rail from the start.
 xch1 hold_rc on_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrh1 vdd h1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
@@ -38,9 +38,7 @@ xrh9 h8 h9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh10 h9 h10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh11 h10 h11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh12 h11 h12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh13 h12 h13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh14 h13 h14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh15 h14 hold_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh13 h12 hold_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 * node clamps, minimum and long to vss since it sits off with the rail across it
 xmhl hold_rc vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.168 as=0.084 pd=1.64 ps=0.82
 xmhh hold_rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4

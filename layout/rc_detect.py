@@ -28,11 +28,11 @@ GAP = 0.7                                # between strips
 # channel; the left end is too for an even count, and otherwise a far head, which only vdd and
 # vss can reach.
 SEGMENT_W, SEGMENT_L, SEGMENT_PITCH = 0.35, 34.0, 1.5
-CHAINS = [(15, "vdd", "hold_rc"),        # xrh1 to xrh15
+CHAINS = [(13, "vdd", "hold_rc"),        # xrh1 to xrh13
           (6, "clear_n", "vdd"),         # xrq1 to xrq6
           (2, "vdd", "reserve"),         # xrv1, xrv2
           (2, "rc", "vss")]              # xr1, xr2
-ARRAY_X, ARRAY_Y = 2.5, 1.0
+ARRAY_X, ARRAY_Y = 5.5, 1.0               # the array ends where the pads above expect its heads
 
 # MIM units, capm side in um
 # The rc and vss bottom plates sit next to the channel. The hold and reserve top plates climb
