@@ -16,6 +16,11 @@ TABLE_GATE_STEP_V = 0.25
 TABLE_TOP_V = 8.0
 IDLE_RAILS = (1.6, 2.0, 2.4, 2.8, 3.2, 3.6)
 
+# The idle current is read at the ground return. The rail source's own reading carries
+# up to about 35 pA of rounding at every corner, so the two must agree within this much
+# and 1%, or current is leaving the clamp by a path around the return.
+IDLE_AGREEMENT_A = 0.1e-9
+
 # HBM network: 100 pF at 2 kV through 1.5 kOhm and 6.8 uH
 HBM_CAP_F = 100e-12
 HBM_START_V = 2000.0
@@ -432,13 +437,22 @@ def idle_fit(corner):
     corner.run("idle.sp", TEMP2=f"{second:g}")
     points = []
     for name, temp in (("idle_corner.txt", corner.temp), ("idle_second.txt", second)):
-        data = corner.columns(name, "i(vrail)", "v(xdut.bias)", "v(xdut.xdetect.rc)", "v(xdut.gate)")
+        data = corner.columns(name, "i(vground)", "i(vlogic)", "i(vrail)", "v(xdut.bias)",
+                              "v(xdut.xdetect.rc)", "v(xdut.gate)")
         rails = data["v-sweep"]
         if [round(rail, 6) for rail in rails] != list(IDLE_RAILS):
             raise ExtractionError(f"{name}: rails {rails} are not the sweep asked for")
         for node in ("v(xdut.bias)", "v(xdut.xdetect.rc)", "v(xdut.gate)"):
             within_rails(node, data[node], rails)
-        points += [(rail, temp, -current) for rail, current in zip(rails, data["i(vrail)"])]
+
+        # ground return less the logic feed; a source that feeds the clamp reads negative
+        for rail, ground, logic, supplied in zip(rails, data["i(vground)"], data["i(vlogic)"],
+                                                 data["i(vrail)"]):
+            current = ground + logic
+            if abs(current + supplied) > IDLE_AGREEMENT_A + 0.01 * abs(current):
+                raise ExtractionError(f"rail source gives {-supplied:g} A but the ground return "
+                                      f"{current:g} A at {rail:g} V, {temp:g} C")
+            points.append((rail, temp, current))
     current, volt_slope, temp_slope = fit_idle(points, corner.vdd, corner.temp)
     return {"idle_ref_a": current, "idle_ref_v": corner.vdd, "idle_ref_temp_c": corner.temp,
             "idle_volt_slope_v": volt_slope, "idle_temp_slope_c": temp_slope}

@@ -381,15 +381,23 @@ class Steps(unittest.TestCase):
     def tearDown(self):
         self.temporary.cleanup()
 
-    def test_idle_step(self):
+    def write_idle(self, rail_current, logic=-2e-12, ground=None):
+        """Idle sweeps whose ground return carries the clamp's idle current and the logic feed."""
         rails = list(extract.IDLE_RAILS)
         for name, temp in (("idle_corner.txt", 27), ("idle_second.txt", 57)):
             write_wrdata(self.folder, name, {
                 "v-sweep": rails,
-                "i(vrail)": [-Fits.idle(rail, temp) for rail in rails],
+                "i(vground)": [ground(rail, temp) if ground else Fits.idle(rail, temp) - logic
+                               for rail in rails],
+                "i(vlogic)": [logic] * len(rails),
+                "i(vrail)": [rail_current(rail, temp) for rail in rails],
                 "v(xdut.bias)": [rail / 2 for rail in rails],
                 "v(xdut.xdetect.rc)": [0.0] * len(rails),
                 "v(xdut.gate)": [0.0] * len(rails)})
+        return rails
+
+    def test_idle_step(self):
+        rails = self.write_idle(lambda rail, temp: -Fits.idle(rail, temp))
         values = extract.idle_fit(self.corner)
         self.assertEqual(self.corner.decks, [("idle.sp", {"TEMP2": "57"})])
         self.assertAlmostEqual(values["idle_ref_a"] / 1e-9, 1, places=6)
@@ -398,10 +406,30 @@ class Steps(unittest.TestCase):
 
         # a node far outside the rails is a false operating point
         write_wrdata(self.folder, "idle_second.txt", {
-            "v-sweep": rails, "i(vrail)": [-1e-9] * len(rails),
+            "v-sweep": rails, "i(vground)": [1e-9] * len(rails), "i(vlogic)": [0.0] * len(rails),
+            "i(vrail)": [-1e-9] * len(rails),
             "v(xdut.bias)": [rail / 2 for rail in rails],
             "v(xdut.xdetect.rc)": [0.0, 0.0, -40.0, 0.0, 0.0, 0.0],
             "v(xdut.gate)": [0.0] * len(rails)})
+        with self.assertRaises(extract.ExtractionError):
+            extract.idle_fit(self.corner)
+
+    def test_idle_step_reads_the_ground_return(self):
+        # rounding of 30 pA in the rail reading, as at ss_cold, leaves the fit alone
+        self.write_idle(lambda rail, temp: -Fits.idle(rail, temp) + 30e-12 * (-1) ** round(rail / 0.4))
+        values = extract.idle_fit(self.corner)
+        self.assertAlmostEqual(values["idle_ref_a"] / 1e-9, 1, places=6)
+        self.assertAlmostEqual(values["idle_volt_slope_v"], 5.0, places=4)
+
+    def test_idle_step_path_around_the_return_fails(self):
+        self.write_idle(lambda rail, temp: -Fits.idle(rail, temp) - 0.5e-9)
+        with self.assertRaises(extract.ExtractionError):
+            extract.idle_fit(self.corner)
+
+    def test_idle_step_negative_return_fails(self):
+        # the check on the sign stays: a return below the logic feed is no idle current
+        self.write_idle(lambda rail, temp: -Fits.idle(rail, temp), logic=-2e-9,
+                        ground=lambda rail, temp: 1e-9)
         with self.assertRaises(extract.ExtractionError):
             extract.idle_fit(self.corner)
 
