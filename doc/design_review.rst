@@ -324,8 +324,8 @@ Fourth round: the second strike and every block drawn
 
 The landed clamp was run against a second strike on a live rail, and the plan
 for drawing every leaf was read by hand. Findings DR20 to DR25 come from that
-reading. The rows marked open are not yet fixed in the circuit, and each
-stands in ``signoff/pending``.
+reading. Findings FR1 to FR6 came up while the repair was built and the
+leaves were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -341,11 +341,16 @@ stands in ``signoff/pending``.
      - A second 2 kV strike on a live rail fed through 10 Ohm lands while
        the re-fire guard holds ``rc`` at ``vss`` and is not seen: 11.3 to
        13.7 V at tt (3.3 V rail, gap 2.8 to 3.0 us), 12.7 V at ss_cold.
-     - Open. The guard is to give way to a strike by its slew, with a
-       bounded pull-down whose gate does not follow ``vdd``.
+     - The guard gives way to a strike by its slew. Its gate ``clear`` sits
+       on a diode-connected 1/0.5 um NMOS that the 30 um guard NMOS mirrors,
+       and the inverter that drives it draws from ``reserve``, a node that
+       trails ``vdd`` by about 0.5 us. The second peak is 4.41 to 6.35 V
+       over every corner, temperature, rail and feed, at most 0.19 V over
+       the first strike's (restrike bench, rc_detect and shunt_core
+       extracted).
      - the restrike bench and the rows restrike_peak and
        restrike_coin_peak, at every corner, both temperatures and both ends
-       of the supply range (pending)
+       of the supply range
    * - DR21
      - serious
      - A level trigger from the rail (a string of diode drops) cannot sit
@@ -358,10 +363,9 @@ stands in ``signoff/pending``.
      - A guard that yields above a rail level adds that level to the
        detector's trip, and its pull-down is strongest when it should yield,
        since ``clear`` is driven from ``vdd``.
-     - Open. The guard's pull-down is to be bounded above the release
-       return (0.5 to 1.5 mA through the edge capacitor) and far below a
-       strike's, and the guard device keeps its width as the clamp of
-       ``rc`` below ``vss``.
+     - The guard's current is bounded by its mirror and not by its gate
+       voltage, and the guard device is 30 um wide, so it stays the clamp
+       of ``rc`` below ``vss`` (-0.87 V at worst in the restrike runs).
      - restrike rows; strike_rc_low, powered_rc_low
    * - DR23
      - serious
@@ -389,8 +393,10 @@ stands in ``signoff/pending``.
      - The restrike bench measures the release and the guard's end at its
        corner in a first run (which also lands a second strike 7 us after
        the first) and lands four more at offsets from them. Only the
-       mid-guard run goes on 100 us for the latch figure.
-     - restrike bench; the dense sweep of gaps outside CI is not yet built
+       mid-guard run goes on 100 us for the latch figure. Each run takes one
+       feed, so the 24 cases of a sign-off spread over the cores.
+     - restrike bench; ``make restrike_sweep``, the dense sweep of gaps
+       outside CI
    * - FR1
      - minor
      - Once its wire loads left the schematic, the status sense's output on
@@ -417,3 +423,42 @@ stands in ``signoff/pending``.
      - None in the row. The strike bench's turn-on (within 1 ns of the
        strike's start) watches the fast corners.
      - driver_gate_lag; the strike bench's ``on_ns``
+   * - FR4
+     - serious
+     - On a live rail the hold pair and the core put about 60 pF on ``vdd``,
+       so a second strike's first nanosecond slews only about 2.5 V/ns and
+       pushes about 2.4 mA through the edge capacitor, two to three times
+       the rail's return at release. A guard gate capped at two thresholds
+       grew with the threshold at cold corners: 7.66 V at tt, -20 C.
+     - The guard current is set by a one-diode mirror (30 to 1) from the
+       inverter's PMOS on ``reserve``; a ratio of 10 let the coin cell's
+       return re-fire the clamp at ff_hot, 85 C.
+     - restrike rows; the refire_guard row of rc_detect alone;
+       ``make restrike_sweep``
+   * - FR5
+     - serious
+     - Drawn, the strike hold ran about 25% longer than the schematic, and
+       at ff_hot, 85 C the unpowered strike's rail fell to 0.5 V before the
+       hold ended, so ``det_n`` never released within the strike bench.
+     - The hold resistor is 13 segments (3.25 MOhm) in place of 15; the
+       unpowered release at ff_hot, 85 C is 2.27 us.
+     - strike_peak, function_typ and strike_rc_low, whose strike runs are
+       void without a release
+   * - FR6
+     - minor
+     - Magic counts met4 over a MIM's capm as met3 to met4 coupling, which
+       adds 4 to 5% to each drawn MIM (47 fF on the edge capacitor).
+     - None. The detector and hold are sized with that in their extracted
+       rows, and the hold pair's share row holds on the extracted netlist.
+     - rc_detect and bias_caps configurations
+   * - FR7
+     - serious
+     - With every leaf extracted the model's idle extraction at ss_cold read
+       a rail current that swung in sign from step to step, and the planted
+       hold-pair fault, typed in the schematic only, no longer reached the
+       extracted netlist.
+     - The idle current is read at the clamp's ground return, less the
+       logic feed, and both readings are checked against each other. The
+       fault now draws and types the quarter-size units together, and its
+       entry rebuilds the layout.
+     - model_agreement; the fault upper_hold_caps_quarter
