@@ -21,6 +21,9 @@ IDLE_RAILS = (1.6, 2.0, 2.4, 2.8, 3.2, 3.6)
 # and 1%, or current is leaving the clamp by a path around the return.
 IDLE_AGREEMENT_A = 0.1e-9
 
+# re-fire guard on while clear is above this
+GUARD_LEVEL_V = 0.6
+
 # HBM network: 100 pF at 2 kV through 1.5 kOhm and 6.8 uH
 HBM_CAP_F = 100e-12
 HBM_START_V = 2000.0
@@ -553,9 +556,11 @@ def detector_dynamics(corner, trip):
     hold = off - fire - fall * math.log(2.0)
 
     # re-fire guard: clear holds rc at vss from the release until it falls again
-    clear_share = ratio(data["v(xdut.xdetect.clear)"], rail)
-    clear_on = crossing(times, clear_share, 0.5, rising=True, after=on)
-    clear_off = crossing(times, clear_share, 0.5, rising=False, after=clear_on)
+    # clear sits on the guard's mirror diode, near one threshold whatever the rail, so it is
+    # read against a fixed level, as the restrike bench reads it
+    clear = data["v(xdut.xdetect.clear)"]
+    clear_on = crossing(times, clear, GUARD_LEVEL_V, rising=True, after=on)
+    clear_off = crossing(times, clear, GUARD_LEVEL_V, rising=False, after=clear_on)
     held = [-data["i(vsupply)"][k] for k in range(len(times)) if on + 0.5e-6 <= times[k] <= top - 0.1e-6]
     if not held:
         raise ExtractionError("clamp on for less than 0.6 us after the test pulse")
