@@ -4,7 +4,7 @@ A low-leakage supply-pad ESD power clamp for a SKY130 wearable patch. It holds a
 
 The user's description, with the electrical table over the corners (schematic and extracted side by side) and the main curves, is the datasheet, `doc/datasheet.rst`.
 
-The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for a few microseconds and always ends by itself (1.1 to 3.4 us after an unpowered strike over the corners and temperatures, strike bench; 2.7 to 2.8 us after a strike on a live 3.3 V rail at tt, 30 mismatch samples of the short powered deck; 2.3 to 5.4 us after a test pulse on a stiff rail, from the model's extraction decks). A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for a few hundred ns after release, so that the rail's return to its supply cannot fire it again. The same guard device clamps `rc` within a diode drop of `vss`.
+The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for a few microseconds and always ends by itself (1.1 to 3.1 us after an unpowered strike over the corners and temperatures, strike bench; 1.3 to 3.7 us after a strike on a live rail over every corner, rail and feed, restrike bench). A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for 130 to 450 ns after release, so that the rail's return to its supply cannot fire it again, with a bounded pull-down that a second strike overruns. The same guard device clamps `rc` within a diode drop of `vss`.
 
 ```
  vdd ─┬──────────────┬──────────────────┬──────────────────────────────┐
@@ -26,67 +26,72 @@ The patch's coin cell is always in place, so most strikes in the field land on a
 
 ## Results
 
-The tables below are from one run of `.ci/run` on a clean clone of commit 896197d, before the driver, hold pair, level shifter and status sense were drawn, and they have not been brought to the drawn leaves yet. That run was made with an empty HOME and a copy of the shared lock beside it (8 cores, 17 min 7 s in all, SIGNOFF PASS on both configurations), which builds the layout and runs `signoff run` on `signoff/shunt_core.toml` and then on `signoff/esd_clamp.toml`. The same run gives the datasheet's extracted columns and plots. In every whole-clamp figure shunt_core (the stack and its bias ladder) is its netlist extracted from the drawn layout, and every other block is its schematic with estimated wire loads. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
+The tables below are from one run of `.ci/run` on a clean clone of commit e74559c, made with an empty HOME and a copy of the shared lock beside it (8 cores, 34 min 50 s in all), which builds every layout and runs `signoff run` on `signoff/shunt_core.toml`, on each drawn leaf's own configuration and then on `signoff/esd_clamp.toml`. Every leaf but the schematic-only `ladder_wells` ran as its netlist extracted from its drawn layout. That run failed only in the model's extraction at tt and ff_hot, which read the re-fire guard's `clear` against half the rail, where the repaired guard never takes it, and so also in the sequencer bench that uses the model's tt parameters and in the planted fault that needs that bench. The next commit reads `clear` against 0.6 V, and the model and sequencer rows below come from `signoff sim` runs of the `model` and `seqbench` benches on it; no circuit changed between the two. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| leak_typ: rail current, 3.3 V, 27 C, typical | at most 5 nA | 1.14 nA | tt |
-| leak_hot: rail current, 3.6 V, 85 C, fast | at most 500 nA | 63.2 nA | ff_hot |
-| strike_peak: peak rail, 2 kV HBM, unpowered rail | at most 7.0 V | 5.93 V | ss_cold, 85 C |
-| function_typ: the same at typical | at most 7.0 V | 5.42 V | tt |
-| ramp_current: peak shunt current, 0 to 3.6 V in 20 us | at most 2 mA | 0.017 mA | ff_hot, 85 C |
-| bias_window: bias node, 2.5 to 3.6 V, 0 to 85 C, 30 mismatch samples | 40 to 60% | 49.50 to 50.55% (3 sigma) | ss_cold, 85 C, 2.5 V |
-| bias_startup: bias node 100 us after power-up | 40 to 60% | 48.3% | ss_cold, -20 C |
+| leak_typ: rail current, 3.3 V, 27 C, typical | at most 5 nA | 1.138 nA | tt |
+| leak_hot: rail current, 3.6 V, 85 C, fast | at most 500 nA | 63.6 nA | ff_hot |
+| strike_peak: peak rail, 2 kV HBM, unpowered rail | at most 7.0 V | 5.94 V | ss_cold, 85 C |
+| function_typ: the same at typical | at most 7.0 V | 5.43 V | tt |
+| ramp_current: peak shunt current, 0 to 3.6 V in 20 us | at most 2 mA | 0.032 mA | ff_hot, 85 C |
+| bias_window: bias node, 2.5 to 3.6 V, 0 to 85 C, 30 mismatch samples | 40 to 60% | 49.38 to 50.77% (3 sigma) | ss_cold, 85 C, 2.5 V |
+| bias_startup: bias node 100 us after power-up | 40 to 60% | 48.1% | ss_cold, -20 C |
 | test_current: shunt current in test mode, 3.3 V, slow, -20 C | at least 20 mA | 318 mA | ss_cold, 3.3 V |
 | test_pass: sequencer reports pass | 1 | 1 | ss_cold, 3.3 V, RTL in d_cosim |
-| model_agreement: model against transistors, strike peak | within 0.3 V | 0.011 V (model 5.598 V, transistors 5.587 V) | ff_hot, 85 C; model against the extracted core |
-| seq_bench: failed checks of the sequencer testbench around the model | 0 | 0 (14 cases) | model with tt parameters |
+| model_agreement: model against transistors, strike peak | within 0.3 V | 0.014 V (model 5.610 V, transistors 5.596 V) | ff_hot, 85 C; `signoff sim` on the commit after e74559c, every drawn leaf extracted |
+| seq_bench: failed checks of the sequencer testbench around the model | 0 | 0 (14 cases) | model with tt parameters, `signoff sim` on the commit after e74559c |
 | seq_reset: unknown outputs after reset, in Icarus | 0 | 0 (4 seeds, 8 cycles in reset and 400 after) | |
 | seq_setup_slack, seq_hold_slack: routed sequencer, slow and fast, 5% derate | 0 ns or more | 66.17 ns setup (slow), 0.138 ns hold (fast, `rst_n` removal) | routed layout |
 | seq_route: routing DRC and antenna violations | 0 | 0 | routed layout |
 | gidl_ratio (stretch): leakage below one device of the bottom device's size | at least 5 | 1.03 | tt, 3.6 V, 85 C |
-| bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 53.3% | tt, 3.3 V |
+| bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 52.6% | tt, 3.3 V |
 
-The drawn core on its own (`signoff/shunt_core.toml`, kind analog) gives SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match in netgen (8 devices, 8 ports), 4.2 pF of extracted wiring, and core_bias_window at 49.32 to 50.73% (3 sigma of 30 samples, worst at tt, 85 C, 2.5 V) on the extracted netlist.
+The drawn core on its own (`signoff/shunt_core.toml`, kind analog) gives SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match in netgen (8 devices, 8 ports), 4.94 pF of extracted wiring, and core_bias_window at 49.39 to 50.62% (3 sigma of 30 samples) on the extracted netlist.
 
 The project's own rows cover what the locked limits do not: the strike on a live rail, the detector node's excursion, the status sense with the rail absent, the replica's mismatch, the standby case of the open tester pins, and leakage and bias over the coin cell's whole range of rail and temperature. Each is held at every corner and at -20 and 85 C unless the table says otherwise, and the powered rows also on 1.6 and 3.6 V rails, since the coin cell may sit anywhere in that range at any process.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| powered_peak: 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.52 V | ss_cold, 85 C, 3.6 V rail |
-| powered_coin_peak: the same through a coin cell's 20 Ohm and 5 nH | at most 7.0 V | 6.14 V | ss_cold, 85 C, 3.6 V rail |
+| powered_peak: 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.62 V | ss_cold, 85 C, 3.6 V rail |
+| powered_coin_peak: the same through a coin cell's 20 Ohm and 5 nH | at most 7.0 V | 6.32 V | ss_cold, 85 C, 3.6 V rail |
 | powered_gate_edges, powered_coin_gate_edges: bottom gate edges | at most 2 | 2 | every run |
-| powered_no_latch, powered_coin_no_latch: clamp current 100 us after, less twice idle | at most 5 nA | 2.56 nA | ss_cold, -20 C, 1.6 V rail |
-| powered_hold_mismatch_peak, _edges: short powered run, 30 samples at tt | 7.0 V, 2 | 5.09 V, 2 | tt |
-| strike_rc_low, powered_rc_low, powered_coin_rc_low: lowest `rc` | at least -1 V | -0.83 V | coin feed, ff_hot, -20 C, 3.6 V rail |
+| powered_no_latch, powered_coin_no_latch: clamp current 100 us after, less twice idle | at most 5 nA | 2.74 nA | ss_cold, -20 C, 1.6 V rail |
+| powered_hold_mismatch_peak, _edges: short powered run, 30 samples at tt | 7.0 V, 2 | 5.21 V, 2 | tt |
+| strike_rc_low, powered_rc_low, powered_coin_rc_low: lowest `rc` | at least -1 V | -0.77 V | coin feed, ff_hot, -20 C, 3.6 V rail |
 | strike_rc_high, powered_rc_high, powered_coin_rc_high: `rc` below the rail | at least -1 V | 0.00 V (never above the rail) | unpowered strike |
-| status_dead_rail: `status` with `vdd` absent or ramping, `vccd` up | at most 0.1 V | 35 mV | ss_cold, -20 C |
-| status_trip_current: stack current at which `status` rises, 30 samples | 40 to 160 mA | 87.7 to 94.8 mA (3 sigma) | tt |
+| status_dead_rail: `status` with `vdd` absent or ramping, `vccd` up | at most 0.1 V | 55.8 mV | ss_cold, -20 C |
+| status_trip_current: stack current at which `status` rises, 30 samples | 40 to 160 mA | 89.1 to 94.0 mA (3 sigma) | tt |
 | standby_logic_current: `vccd` current, tester pins open | at most 5 nA | 0.22 nA | ff_hot |
 | standby_open_pins: open pin with 10 nA of pad leakage | at most 0.1 V | 5.8 mV | ss_cold |
-| leak_range: rail current at 3.6 V, -20, 27, 55 and 85 C | at most 500 nA | 63.2 nA (0.042 nA least, ss_cold, -20 C) | ff_hot, 85 C |
+| leak_range: rail current at 3.6 V, -20, 27, 55 and 85 C | at most 500 nA | 63.6 nA (0.034 nA least, ss_cold, -20 C) | ff_hot, 85 C |
 | bias_rail: bias node on 1.6, 2.0, 2.5, 3.0 and 3.6 V rails, -20 and 85 C | 40 to 60% | 52.1% | ss_cold, -20 C, 1.6 V |
+| restrike_peak: worst second 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.80 V | ss_cold, 85 C, 3.6 V rail |
+| restrike_coin_peak: the same through the coin cell's feed | at most 7.0 V | 6.43 V | ss_cold, 85 C, 3.6 V rail |
+| restrike_no_latch, restrike_coin_no_latch: clamp current 100 us after a mid-guard second strike, less twice idle | at most 5 nA | 2.70 nA | ss_cold, -20 C, 1.6 V rail |
 
-On a live rail the held clamp pulls the rail below its supply (lowest 2.08 V on a 3.6 V coin cell and 1.46 V on a 1.6 V one, both at ff_hot, 85 C), and the rail is back within 5% of its supply 4.2 us after the strike at worst (ff_hot, 85 C, 3.6 V, 10 Ohm feed). The coin-cell peak of 6.14 V misses the 6.0 V budget of the design review, though not the row, and is listed in `signoff/pending`. The turn-on, read at the core's ground pin, is 0.83 to 0.90 ns to 0.3 A. After an unpowered strike the detector lets go once, with at most 0.63 mA still flowing (ss_cold, 85 C). At ff_hot, 85 C the bench counts no `det_n` edge, because the rail has drained to 0.6 V by the release at 2.43 us and `det_n`, which follows it, stays inside the counting band. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`: 955 ns at 2.1 mA, one edge, peak 5.64 V. The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`.
+On a live rail the held clamp pulls the rail below its supply, and it lets go 1.3 to 3.7 us after the strike (restrike bench, over every corner, rail and feed). The coin-cell peak of 6.32 V misses the 6.0 V budget of the design review, though not the row, and is listed in `signoff/pending`. After an unpowered strike the detector lets go once. The strike hold was cut from 15 to 13 resistor segments once rc_detect was drawn, because its drawing made the hold some 25% longer, and at ff_hot, 85 C the unpowered rail then drained below the logic's reach before the hold ended. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`, last run before rc_detect was drawn (955 ns at 2.1 mA, one edge, peak 5.64 V). The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`, from a run before the leaves were drawn.
 
 ### Second strike
 
-A second 2 kV strike on a live rail is not yet clamped when it lands during the re-fire guard. The `restrike` bench lands it inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first strike, at offsets from the release and guard end that its first run measures at the corner. At tt, 3.3 V, 10 Ohm feed (`signoff sim signoff/esd_clamp.toml restrike --corner tt --at vdd=3.3`, run while the core, driver, hold pair, level shifter and status sense were all extracted), the first strike peaks at 5.12 V (-20 C) and 5.31 V (85 C), the release comes 2.62 and 3.02 us after it, and the guard then holds `rc` for 360 ns. A second strike inside the hold peaks at 4.84 and 5.31 V and one 7 us after the first at 5.12 and 5.31 V, but one landed at the release peaks at 14.65 and 14.07 V (16.95 and 6.98 V through the coin cell's feed), because the guard's pull-down has its gate on a node driven from `vdd` and so grows with the strike. The repair (the guard yields to a strike's slew with a bounded pull-down) is not built, and the restrike rows stand unmet in `signoff/pending`.
+A second strike may land at any moment after a first. The re-fire guard, which holds `rc` at `vss` for 130 to 450 ns after each release so that the rail's return cannot fire the detector again, gives way to a strike by its slew. Its gate `clear` sits on a 1/0.5 um diode-connected NMOS that the 30 um guard NMOS mirrors, fed by an inverter that draws from `reserve`, a node that trails `vdd` by about 0.5 us, so the guard sinks a bounded current that a strike overruns and the rail's return does not. The `restrike` bench lands the second strike inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first, at offsets that its first run measures at the corner, through 10 Ohm and through the coin cell's feed, at every corner, -20 and 85 C, on 1.6 and 3.6 V rails. In the CI run above the worst second peak is 5.80 V through 10 Ohm and 6.43 V through the coin cell's feed (ss_cold, 85 C, 3.6 V, mid-guard), where the first strike alone peaks at 6.32 V. Over the 24 cases the second strike lifts the peak by at most 0.20 V over the first, and the clamp is back at rest 100 us later. Before the repair a strike landed at the release peaked at 14.65 V (tt, -20 C, 10 Ohm).
+
+`make restrike_sweep` lands the second strike every 100 ns, and every 25 ns over the guard, at tt, 3.6 V, -20 C (outside CI, about 10 minutes on 2 cores). Its table, "Second strike, dense sweep of gaps" in `doc/restrike_sweep.rst`, has a worst of 5.86 V through 10 Ohm (a strike 100 ns after the first) and 6.14 V through the coin cell's feed (10 ns after the release).
 
 ### Idle current by block
 
-The `idle_split` bench puts each block on its own 0 V sense source from the rail and takes the operating point with the logic supply up and the sequencer in reset (`signoff sim signoff/esd_clamp.toml idle_split --corner tt,ff_hot`, shunt_core extracted). No row reads it, so CI does not run it.
+The `idle_split` bench puts each block on its own 0 V sense source from the rail and takes the operating point with the logic supply up and the sequencer in reset (`signoff sim signoff/esd_clamp.toml idle_split --corner tt,ff_hot` on commit ae54227, every drawn leaf extracted). No row reads it, so CI does not run it.
 
 | Block | tt, 3.3 V, 27 C | ff_hot, 3.6 V, 85 C |
 |---|---|---|
 | shunt (stack, ladder, well junctions) | 1.034 nA | 55.2 nA |
-| rc_detect | 0.048 nA | 3.46 nA |
-| driver | 0.041 nA | 3.60 nA |
-| status_sense | 0.010 nA | 0.61 nA |
+| rc_detect | 0.048 nA | 3.51 nA |
+| driver | 0.041 nA | 3.62 nA |
+| status_sense | 0.016 nA | 0.96 nA |
 | level_shift | 0.004 nA | 0.29 nA |
-| total | 1.138 nA | 63.2 nA |
+| total | 1.144 nA | 63.6 nA |
 
-Against the budgets of 1.2 nA at tt and 80 nA at ff_hot, only the share outside the stack, ladder and driver misses its own 0.05 nA at tt (0.062 nA, most of it the 50 um detector pull-down), which `signoff/pending` lists.
+Against the budgets of 1.2 nA at tt and 80 nA at ff_hot, only the share outside the stack, ladder and driver misses its own 0.05 nA at tt (0.069 nA, most of it the 50 um detector pull-down), which `signoff/pending` lists. The repaired re-fire guard leaves the detector's share at tt where it was (0.048 nA) and adds 0.05 nA at ff_hot (3.46 nA before, on the schematic).
 
 ### What the stack buys
 
@@ -101,7 +106,7 @@ In the kit's models a g5v0d10v5 NMOS idles by subthreshold conduction, not GIDL,
 
 ### Drawn blocks and area
 
-Every leaf but `rc_detect` and the schematic-only `ladder_wells` is drawn by its own klayout.db script in `layout/`, which `make layout` runs into `build/gds/`. Layers, rule values and the drawing primitives that the scripts share are in `layout/sky130.py`. Each drawn leaf signs off alone in its own configuration of kind analog (KLayout and Magic DRC, netgen LVS, and its own row on its extracted netlist). In `signoff/esd_clamp.toml` only the core runs extracted so far. With the other four extracted, the model's idle extraction at ss_cold read a DC rail current of alternating sign, and the planted hold-pair fault (a schematic typo) no longer reached the simulated netlist, so those four run there as their schematics (without wire loads) until both are mended, which `signoff/pending` lists. `rc_detect` is not drawn yet, because the second-strike repair will change its guard, so it still runs as its schematic with estimated wire loads.
+Every leaf but the schematic-only `ladder_wells` is drawn by its own klayout.db script in `layout/`, which `make layout` runs into `build/gds/`. Layers, rule values and the drawing primitives that the scripts share are in `layout/sky130.py`. Each drawn leaf signs off alone in its own configuration of kind analog (KLayout and Magic DRC, netgen LVS, and its own row on its extracted netlist), and every whole-clamp row runs with all six drawn leaves extracted. Only the inter-block wire capacitors of `cells/esd_clamp.spice` are still estimates, until the top level is drawn.
 
 | Block | Size (um) | Area (um2) | Own row, extracted | Fast nets, by hand |
 |---|---|---|---|---|
@@ -110,15 +115,17 @@ Every leaf but `rc_detect` and the schematic-only `ladder_wells` is drawn by its
 | bias_caps | 413.20 x 110.00 | 45,452 | bias_caps_share at least 45%: 45.92% worst (ss_cold, -20 C) | `vdd` spine 1.7 Ohm, `vss` spine 1.9 Ohm, `bias` sheet 0.19 Ohm |
 | level_shift | 10.06 x 40.45 | 407 | inj_release at most 25 ns: 10.9 (tt), 8.4 (ss_cold), 12.4 (ff_hot) | `inj_n` about 17 Ohm against its 500 kOhm pull-up |
 | status_sense | 23.87 x 55.81 | 1,332 | replica_trip_current 40 to 160 mA at the 3.3 V test rail: 91.4 (tt), 107.5 (ss_cold), 80.8 (ff_hot) | `sense` about 2.4 Ohm against its 2.9 kOhm load |
-| rc_detect | not drawn | | | |
+| rc_detect | 46.55 x 68.94 | 3,209 | refire_guard 100 to 1000 ns: 144 (tt), 365 (ss_cold), 123 (ff_hot) | `rc` about 5 Ohm, `det_n` 5.8 Ohm, `vdd` 4.4 Ohm, `vss` 5.8 Ohm end to end |
 
-These figures come from each helper configuration's `signoff run` on this checkout's drawings (extracted layouts), made while the blocks were drawn. Extraction is capacitance only, so the resistances in the last column are hand figures, written beside each drawing. The core's `gate` and `bias` rails are now 9 um of met1 (they were 1.2 um and about 29 Ohm), which puts their far ends about 30 ps behind the near ones. Their far ends carry labels of the same net, so an extracted run reads the same node at both ends.
+These figures come from each block configuration's `signoff run` on the extracted layouts, made while the blocks were drawn (rc_detect's on commit 365c6ee). Extraction is capacitance only, so the resistances in the last column are hand figures, written beside each drawing. The core's `gate` and `bias` rails are now 9 um of met1 (they were 1.2 um and about 29 Ohm), which puts their far ends about 30 ps behind the near ones. Their far ends carry labels of the same net, so an extracted run reads the same node at both ends.
 
 The hold pair is drawn as three rows of fourteen columns of 28 by 28 um MIM units in the column order D ABBA ABBA ABBA D (A from `vdd` to `bias`, B from `bias` to `vss`, D a dummy tied to `vss`), with `bias` on every top plate. It is larger than the core that it should sit over on met3 and met4, which stays listed in `signoff/pending` until the top level is drawn. The status sense's replica is a true slice of the stack: three top and two bottom fingers of 25 um, a hundred-and-twentieth of it, with a 2.9 kOhm load that keeps the trip near 90 mA.
 
 ![shunt_core layout](doc/shunt_core_layout.png)
 
 ![driver layout](doc/driver_layout.png)
+
+![rc_detect layout](doc/rc_detect_layout.png)
 
 Magic's sky130 rules extract no p-well to deep n-well diode and no substrate to deep n-well diode outside a photodiode. We keep those junctions in every whole-clamp run this way: the ladder's inner nodes are ports of shunt_core (labelled on metal), and the junctions sit in `cells/ladder_wells.spice`, a schematic-only leaf that `cells/shunt.spice` hangs on those ports.
 
@@ -169,4 +176,4 @@ make schematic  # every row's bench on the schematics, outside CI
 make datasheet  # doc/datasheet_table.rst and doc/plots/ from the runs of make test and make schematic
 ```
 
-Benches are plain ngspice decks in `benches/` (whole clamp) and `benches/blocks/` (one block each, run while designing). `benches/figures.py` gives the figures that plain `.meas` cannot (edge counts and the worst of several runs), and `tests/` holds its tests. `benches/baseline_clamp.spice` is typed out by `benches/baseline_clamp.py`. The design review is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the corner crossings are in `doc/corner_crossings.rst`. The planted faults are `tests/faults/bias_to_vss.patch` (the bias pins tied to `vss`, caught by test_pass), `tests/faults/upper_hold_caps_quarter.patch` (the upper hold-pair units typed at a quarter of their area, caught by function_typ, and moving the model's peak with the transistors'), `tests/faults/ladder_tap_contact.patch` (the ladder's well-tap contact left out of the layout, caught by LVS) and `tests/faults/fall_status_inverted.patch` (the sequencer's release check with its sense inverted, caught by seq_bench).
+Benches are plain ngspice decks in `benches/` (whole clamp) and `benches/blocks/` (one block each, run while designing). `benches/figures.py` gives the figures that plain `.meas` cannot (edge counts and the worst of several runs), and `tests/` holds its tests. `benches/baseline_clamp.spice` is typed out by `benches/baseline_clamp.py`. The design review is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the corner crossings are in `doc/corner_crossings.rst`. The planted faults are `tests/faults/bias_to_vss.patch` (the bias pins tied to `vss`, caught by test_pass), `tests/faults/upper_hold_caps_quarter.patch` (the upper hold-pair units drawn and typed at a quarter of their area, rebuilt with `make layout` so that the extracted pair carries them, caught by function_typ, and moving the model's peak with the transistors'), `tests/faults/ladder_tap_contact.patch` (the ladder's well-tap contact left out of the layout, caught by LVS) and `tests/faults/fall_status_inverted.patch` (the sequencer's release check with its sense inverted, caught by seq_bench).
