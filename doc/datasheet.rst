@@ -6,7 +6,7 @@ esd_clamp is a supply-pad ESD power clamp for SKY130 that holds a coin-cell rail
 Function
 --------
 
-An RC detector sees the fast edge of a strike and, through a three-stage driver, turns on a stacked pair of nfet_g5v0d10v5 devices from the rail to ground. At rest the top gate of the stack sits at half the rail, set by a ladder of long, narrow diode-connected NMOS in isolated p-wells, so that neither device holds the full rail from drain to gate. A matched MIM pair keeps that bias while the clamp is on, also on an unpowered chip. A one-shot hold keeps the clamp on for 1.6 to 3.7 us once it has fired, so that a strike on a live rail does not make it cycle, and a second one-shot keeps the detector quiet for a few hundred ns after the release.
+An RC detector sees the fast edge of a strike and, through a three-stage driver, turns on a stacked pair of nfet_g5v0d10v5 devices from the rail to ground. At rest the top gate of the stack sits at half the rail, set by a ladder of long, narrow diode-connected NMOS in isolated p-wells, so that neither device holds the full rail from drain to gate. A matched MIM pair keeps that bias while the clamp is on, also on an unpowered chip. A one-shot hold keeps the clamp on for 1.1 to 3.7 us once it has fired, so that a strike on a live rail does not make it cycle, and a second one-shot keeps the detector quiet for 130 to 450 ns after the release with a bounded pull-down, which a second strike overruns.
 
 In test mode the sequencer raises ``test``, the level shifter pulls the detector node up and the clamp conducts. A replica slice of the stack drives ``status`` high once the stack carries well over the test-mode limit of 20 mA, and low again after the release.
 
@@ -89,7 +89,7 @@ Corners are tt (3.3 V, 27 C), ss_cold (ss, 1.6 V, -20 C, low resistors and capac
 Electrical characteristics
 --------------------------
 
-Every row of the specification and of the project, over the corners, temperatures, supplies and mismatch samples that the row asks for. The extracted columns come from the sign-off run, in which the shunt core (stack, ladder and wells) is its netlist extracted from the drawn layout and every other block is its schematic with estimated wire loads. The schematic columns come from the same benches with every block as its schematic. A sampled row gives its 3 sigma range about the mean of 30 samples. The model and logic rows have no transistor netlist of their own to swap, and the model row's schematic column is the model against the schematic clamp. The generator is ``doc/datasheet.py`` (``make datasheet``), which writes this table and the plots below from the run folders.
+Every row of the specification and of the project, over the corners, temperatures, supplies and mismatch samples that the row asks for. The extracted columns come from the sign-off run, in which every drawn leaf (shunt core, detector, driver, hold pair, level shifter and status sense) is its netlist extracted from its layout, the ladder's well diodes stay a schematic, and only the wires between blocks are estimates. The schematic columns come from the same benches with every block as its schematic. A sampled row gives its 3 sigma range about the mean of 30 samples. The model and logic rows have no transistor netlist of their own to swap, and the model row's schematic column is the model against the schematic clamp. The generator is ``doc/datasheet.py`` (``make datasheet``), which writes this table and the plots below from the run folders. This table's extracted columns come from one ``.ci/run`` on a clean clone of commit eda9f1f (36 min 21 s on 8 cores, SIGNOFF PASS on every configuration), and its schematic columns from ``make schematic`` on e74559c, with the model row run again on the schematics after the model's guard reading was mended. The plots below were not redrawn for this table, because the Python on this machine has no matplotlib, and they still come from the run on 896197d, when only the core was drawn.
 
 .. include:: datasheet_table.rst
 
@@ -100,7 +100,7 @@ The unpowered strike peaks within 20 ns, while the HBM current is at its height,
 
 .. image:: plots/strike.png
 
-On a live rail the held clamp pulls the rail below its supply, and the rail comes back within 5% of its supply at most 4.2 us after the strike (ff_hot, 85 C, 3.6 V, 10 Ohm feed). The bottom gate rises once and falls once in every powered run, and 100 us later the clamp draws its idle current again (the powered rows above).
+On a live rail the held clamp pulls the rail below its supply, and the rail comes back within 5% of its supply at most 3.7 us after the strike (ff_hot, 85 C, 3.6 V, 10 Ohm feed). The bottom gate rises once and falls once in every powered run, and 100 us later the clamp draws its idle current again (the powered rows above).
 
 Idle current and bias
 ---------------------
@@ -132,7 +132,7 @@ Model
 
 ``model/esd_clamp_model.sv`` is a real-number model of the clamp for system simulation, with the ports ``vdd`` and ``vccd`` (reals, in volts), ``test`` in, and ``current`` (real, in amperes, drawn from the rail) and ``status`` out. It reads its parameters from the file named by ``+clamp_params=FILE``. Its equations follow the circuit: the idle current is an exponential in rail and temperature, the stack's on-state current is a table over rail and bottom gate with ``bias`` at its strike share, the driver charges the gate from a table of its last stage's current, and the detector node is the rail high-passed by its RC, with its trip, the one-shot hold, the re-fire guard and the level shifter's injection. ``model/esd_clamp_strike.sv`` solves the 2 kV network into the rail capacitance with a fixed 5 ps step.
 
-Every parameter comes from short block decks that ``model/extract_params.py`` runs at the corner, on the same netlists as the rows (shunt core extracted). The ``model`` bench then runs the model's strike in Icarus and the transistors' strike in ngspice in the same run, and prints the peak of each. In the sign-off run the peaks agree within 0.011 V at every corner (model_agreement in the table). The bench also prints the first edge of the rail, where the driver is still charging the bottom gate, and the release after the strike. These agree within 0.05 V and 0.15 us.
+Every parameter comes from short block decks that ``model/extract_params.py`` runs at the corner, on the same netlists as the rows (every drawn leaf extracted). The ``model`` bench then runs the model's strike in Icarus and the transistors' strike in ngspice in the same run, and prints the peak of each. In the sign-off run the peaks agree within 0.014 V at every corner (model_agreement in the table). The bench also prints the first edge of the rail, where the driver is still charging the bottom gate, and the release after the strike. These agree within 0.06 V and 0.15 us.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,6 @@ Every parameter comes from short block decks that ``model/extract_params.py`` ru
      - 3.828 / 3.861
      - 2.57 / 2.41
 
-These come from the ``model`` bench of the sign-off run named under the electrical table, against the extracted core.
+These come from the ``model`` bench of the sign-off run named under the electrical table, against the extracted leaves.
 
-Two checks of the model against changes of the circuit were run on copies of the tree, at tt with the ``model`` bench. With the upper half of the hold pair at a quarter of its area (the planted fault that function_typ catches), the extracted ``bias`` share falls from 0.46 to 0.22 and the rail capacitance from 20.4 to 12.2 pF, and the model peaks at 7.27 V against the transistors' 7.28 V. With the driver's last pull-up drawn at 300 um instead of 3,000 um, the model peaks at 5.42 V against the transistors' 5.42 V, and its first edge is 4.79 V against 5.04 V.
+Two checks of the model against changes of the circuit were run on copies of the tree, at tt with the ``model`` bench, before the leaves other than the core were drawn. With the upper half of the hold pair at a quarter of its area (the planted fault that function_typ catches), the extracted ``bias`` share falls from 0.46 to 0.22 and the rail capacitance from 20.4 to 12.2 pF, and the model peaks at 7.27 V against the transistors' 7.28 V. With the driver's last pull-up drawn at 300 um instead of 3,000 um, the model peaks at 5.42 V against the transistors' 5.42 V, and its first edge is 4.79 V against 5.04 V.
