@@ -7,9 +7,15 @@ PYTHON ?= python3
 RTL := rtl/clamp_selftest.sv
 COSIM := build/rtl/clamp_selftest.vvp
 
-.PHONY: all rtl sim unit test bench layout crossings low_rc restrike_sweep schematic datasheet flow selftest_gates clean
+.PHONY: all cells rtl sim unit test bench layout crossings low_rc restrike_sweep schematic datasheet flow selftest_gates clean
 
-all: rtl layout
+all: cells rtl layout
+
+# the core's schematic, one instance a finger, from the stack's sizes
+cells: cells/shunt_core.spice
+
+cells/shunt_core.spice: cells/stack_sizes.spice cells/stack.py
+	$(PYTHON) cells/stack.py
 
 rtl: $(COSIM)
 

@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
 """Types out benches/baseline_clamp.spice, one shunt instance a finger."""
 
+import os
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells"))
+from stack import sizes  # noqa: E402
+
 FINGERS = int(sys.argv[1]) if len(sys.argv) > 1 else 72
-FINGER_WIDTH = 25.0
-DIFFUSION = 0.29
+STACK = sizes()
+FINGER_WIDTH = STACK["finger"]
+DIFFUSION = STACK["sd"]
 
 width = FINGERS * FINGER_WIDTH
 area = DIFFUSION * FINGER_WIDTH

@@ -2,10 +2,8 @@ gidl: clamp idle current against one plain shunt the size of the bottom device
 .include $ROOT/cells/shunt.spice
 .include $ROOT/cells/esd_clamp.spice
 
-* keep equal to the bottom device of shunt_core, junctions as drawn
-.param shunt_width = 6000
-.param shunt_length = 0.8
-.param shunt_fingers = 240
+* one plain device the size of the core's bottom device, junctions as drawn
+.include $ROOT/cells/stack_sizes.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
@@ -16,8 +14,8 @@ xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 vsingle single_supply 0 {vdd}
 rsingle single_supply single 10
-xsingle single 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={shunt_width} l={shunt_length} nf={shunt_fingers}
-+ ad=870 as=877.25 pd=6069.6 ps=6120.18
+xsingle single 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers}
++ ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
 
 .option gmin=1e-15
 .control

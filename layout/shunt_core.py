@@ -1,16 +1,24 @@
 # Draws shunt_core into build/gds/shunt_core.gds and its picture into doc/
+import os
+import sys
+
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells"))
+from stack import sizes  # noqa: E402
 from sky130 import (finger_stripe, DNWELL, NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2,
                     NSDM, PSDM, NPC, HVI, HVNTM, Cell, snap, area, ring, new_layout, write)
 
 # stack
 # Fingers of 25 um with a tap row at both ends keep every point of the stack within 15 um
 # of a tap (LU.2); 30 um fingers would not.
-FINGER = 25.0
-TOP = {"length": 0.5, "pairs": 180}      # 360 fingers, W = 9000 um
-BOTTOM = {"length": 0.8, "pairs": 120}   # 240 fingers, W = 6000 um
-SD = 0.29                                # source or drain stripe between two gates
+STACK = sizes()
+FINGER = STACK["finger"]
+TOP = {"length": STACK["top_l"], "pairs": STACK["top_fingers"] // 2}
+BOTTOM = {"length": STACK["bottom_l"], "pairs": STACK["bottom_fingers"] // 2}
+SD = STACK["sd"]                         # source or drain stripe between two gates
+if STACK["top_rows"] != 1 or STACK["bottom_rows"] != 1:
+    raise SystemExit("layout/shunt_core.py draws one row a device")
 
 # straps
 # We allow at most 36 mA of strike current per um of met1 or met2 width, which is 0.1 A/um2

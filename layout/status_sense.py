@@ -1,7 +1,7 @@
 # Draws status_sense into build/gds/status_sense.gds and its picture into doc/
 import klayout.db as db
 
-from shunt_core import FINGER, SD, stripe, gate
+from shunt_core import FINGER, SD, STACK, stripe, gate
 from sky130 import (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, NPC,
                     HVI, HVNTM, URPM, HEAD, Cell, area, snap, new_layout, write, tap_ring, xhigh_po)
 
@@ -12,8 +12,8 @@ from sky130 import (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, NS
 
 # replica slice
 # The stack's own fingers, stripes and strap scheme, three top fingers over two bottom ones.
-TOP_FINGERS, TOP_L = 3, 0.5
-BOTTOM_FINGERS, BOTTOM_L = 2, 0.8
+TOP_FINGERS, TOP_L = STACK["replica_top_fingers"], STACK["top_l"]
+BOTTOM_FINGERS, BOTTOM_L = STACK["replica_bottom_fingers"], STACK["bottom_l"]
 MID_ZONE = 2.9
 RAIL = 1.2
 

@@ -1,4 +1,5 @@
 bias_caps_share: bias share of the drawn hold pair on a strike edge
+.include $ROOT/cells/stack_sizes.spice
 * The pair holds the top stack gate alone here. The bottom device turns on from the rail through
 * the driver's output resistance, as on an unpowered strike.
 
@@ -10,8 +11,8 @@ xcaps vdd 0 bias bias_caps
 
 * stack as its next stage, with the core's drawn junctions
 vsense vdd drain 0
-xtop drain bias mid 0 sky130_fd_pr__nfet_g5v0d10v5 w=9000 l=0.5 nf=360 ad=1305 as=1312.25 pd=9104.4 ps=9154.98
-xbottom mid gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.8 nf=240 ad=870 as=877.25 pd=6069.6 ps=6120.18
+xtop drain bias mid 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_top_w} l={stack_top_l} nf={stack_top_fingers} ad={stack_top_ad} as={stack_top_as} pd={stack_top_pd} ps={stack_top_ps}
+xbottom mid gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
 rgate vdd gate 3
 
 .control

@@ -1,4 +1,5 @@
 Driver gate lag from a falling det_n into the bottom stack device
+.include $ROOT/cells/stack_sizes.spice
 
 * rail through 1 Ohm
 vrail supply 0 {vdd}
@@ -27,9 +28,8 @@ xmhl hold_rc 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1
 
 * gate load, the stack's bottom device and the status replica, drains on a stiff rail
 vstiff stiff 0 {vdd}
-xbottom stiff gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.8 nf=240 ad=870 as=877.25 pd=6069.6 ps=6120.18
-xrep1 stiff gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.8 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
-xrep2 stiff gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.8 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xbottom stiff gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
+xrep stiff gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_replica_bottom_fingers * stack_finger} l={stack_bottom_l} nf={stack_replica_bottom_fingers} ad={stack_replica_bottom_fingers / 2 * stack_stripe_a} as={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_a} pd={stack_replica_bottom_fingers / 2 * stack_stripe_p} ps={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_p}
 
 .control
 save v(vdd) v(supply) v(rc) v(det_n) v(fire) v(on_n) v(gate) i(vrail)

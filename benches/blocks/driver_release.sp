@@ -1,4 +1,5 @@
 Detector on-time after a held step and after a strike-shaped rail
+.include $ROOT/cells/stack_sizes.spice
 
 * rail stepped to 5 V in 1.2 ns through 1 Ohm and held
 vstep srcs 0 pwl(0 0 1.2n 5)
@@ -6,8 +7,8 @@ rstep srcs vdds 1
 rinjs srcs injs 200k
 xdets vdds 0 injs fires on_ns dets rc_detect
 xdrvs vdds 0 dets gates fires on_ns driver
-xloads 0 gates 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
-xreps 0 gates 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xloads 0 gates 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
+xreps 0 gates 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_replica_bottom_fingers * stack_finger} l={stack_bottom_l} nf={stack_replica_bottom_fingers} ad={stack_replica_bottom_fingers / 2 * stack_stripe_a} as={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_a} pd={stack_replica_bottom_fingers / 2 * stack_stripe_p} ps={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_p}
 
 * rail shaped as a strike, 6 V in 1.2 ns, then 6 V exp(-t/150 ns) down to 1 V and held
 vfall srcf 0 pwl(0 0 1.2n 6 11.2n 5.613 21.2n 5.251 31.2n 4.912 41.2n 4.596 51.2n 4.299
@@ -18,8 +19,8 @@ rfall srcf vddf 1
 rinjf srcf injf 200k
 xdetf vddf 0 injf firef on_nf detf rc_detect
 xdrvf vddf 0 detf gatef firef on_nf driver
-xloadf 0 gatef 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
-xrepf 0 gatef 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xloadf 0 gatef 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
+xrepf 0 gatef 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_replica_bottom_fingers * stack_finger} l={stack_bottom_l} nf={stack_replica_bottom_fingers} ad={stack_replica_bottom_fingers / 2 * stack_stripe_a} as={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_a} pd={stack_replica_bottom_fingers / 2 * stack_stripe_p} ps={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_p}
 
 .control
 save v(vdds) v(dets) v(gates) v(xdets.rc) v(vddf) v(detf) v(gatef) v(xdetf.rc)

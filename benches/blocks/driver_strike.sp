@@ -1,4 +1,5 @@
 Detector and driver in a 2 kV HBM strike on a stand-in stack
+.include $ROOT/cells/stack_sizes.spice
 
 * HBM network: 100 pF at 2 kV, 1.5 kOhm, 6.8 uH
 chbm hbm 0 100p
@@ -18,9 +19,9 @@ xdrv vdd 0 det_n gate fire on_n driver
 
 * stand-in stack with its bias pair and the replica slice
 vstack vdd top 0
-xtop top bias mid 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
-xbot mid gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
-xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xtop top bias mid 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_top_w} l={stack_top_l} nf={stack_top_fingers} ad={stack_top_ad} as={stack_top_as} pd={stack_top_pd} ps={stack_top_ps}
+xbot mid gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
+xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_replica_bottom_fingers * stack_finger} l={stack_bottom_l} nf={stack_replica_bottom_fingers} ad={stack_replica_bottom_fingers / 2 * stack_stripe_a} as={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_a} pd={stack_replica_bottom_fingers / 2 * stack_stripe_p} ps={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_p}
 * bias pair, ten 30 x 30 um MIM units a side (about 18 pF each)
 xcbu1 vdd bias sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbu2 vdd bias sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,4 +1,5 @@
 Detector and driver idle current
+.include $ROOT/cells/stack_sizes.spice
 
 * rail through 10 Ohm, powered up from 0 V in 20 us
 vrail src 0 dc {vdd} pwl(0 0 20u {vdd})
@@ -10,8 +11,8 @@ xdet vdd 0 inj_n fire on_n det_n rc_detect
 xdrv vdd 0 det_n gate fire on_n driver
 
 * shunt bottom device and replica slice
-xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
-xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
+xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_replica_bottom_fingers * stack_finger} l={stack_bottom_l} nf={stack_replica_bottom_fingers} ad={stack_replica_bottom_fingers / 2 * stack_stripe_a} as={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_a} pd={stack_replica_bottom_fingers / 2 * stack_stripe_p} ps={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_p}
 
 .option gmin=1e-15 abstol=1e-16
 

@@ -1,4 +1,5 @@
 Test injection through the detector on a powered rail
+.include $ROOT/cells/stack_sizes.spice
 
 vrail src 0 {vdd}
 rrail src vdd 10
@@ -11,8 +12,8 @@ xdet vdd 0 inj_n fire on_n det_n rc_detect
 xdrv vdd 0 det_n gate fire on_n driver
 
 * shunt bottom device and replica slice
-xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
-xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
+xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_replica_bottom_fingers * stack_finger} l={stack_bottom_l} nf={stack_replica_bottom_fingers} ad={stack_replica_bottom_fingers / 2 * stack_stripe_a} as={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_a} pd={stack_replica_bottom_fingers / 2 * stack_stripe_p} ps={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_p}
 
 .option gmin=1e-15
 

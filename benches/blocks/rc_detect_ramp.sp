@@ -1,4 +1,5 @@
 Detector and driver on the power-up ramp
+.include $ROOT/cells/stack_sizes.spice
 
 * rail 0 to {vdd} in 20 us through 10 Ohm
 vrail src 0 pwl(0 0 20u {vdd})
@@ -10,8 +11,8 @@ xdet vdd 0 inj_n fire on_n det_n rc_detect
 xdrv vdd 0 det_n gate fire on_n driver
 
 * shunt bottom device and replica slice
-xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
-xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xload 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
+xrep 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_replica_bottom_fingers * stack_finger} l={stack_bottom_l} nf={stack_replica_bottom_fingers} ad={stack_replica_bottom_fingers / 2 * stack_stripe_a} as={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_a} pd={stack_replica_bottom_fingers / 2 * stack_stripe_p} ps={(stack_replica_bottom_fingers / 2 + 1) * stack_stripe_p}
 
 * second copy on its own rail driving a stand-in stack, to estimate what the
 * shunt draws on the ramp
@@ -21,8 +22,8 @@ xdet2 vdd2 0 inj_n2 fire2 on_n2 det_n2 rc_detect
 xdrv2 vdd2 0 det_n2 gate2 fire2 on_n2 driver
 vinj2 injsrc2 0 pwl(0 0 20u {vdd})
 rinj2 injsrc2 inj_n2 200k
-xtop top bias mid 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
-xbot mid gate2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
+xtop top bias mid 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_top_w} l={stack_top_l} nf={stack_top_fingers} ad={stack_top_ad} as={stack_top_as} pd={stack_top_pd} ps={stack_top_ps}
+xbot mid gate2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
 * bias pair, ten 30 x 30 um MIM units a side (about 18 pF each)
 xcbu1 vdd2 bias sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbu2 vdd2 bias sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,4 +1,5 @@
 Shunt rest current with the bottom gate held low
+.include $ROOT/cells/stack_sizes.spice
 .include $ROOT/cells/ladder_wells.spice
 
 * rail through the pad and bus resistance
@@ -29,7 +30,7 @@ xbottom_rung bottom_rung bottom_rung bottom_rung_source bottom_rung_source sky13
 vsingle supply_single 0 {vdd}
 rsingle supply_single feed_single 10
 vsense_single feed_single single 0
-xsingle single 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=1740 as=1740 pd=6174 ps=6174
+xsingle single 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bottom_l} nf={stack_bottom_fingers} ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
 
 .option gmin=1e-15
 .control
