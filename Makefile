@@ -7,7 +7,7 @@ PYTHON ?= python3
 RTL := rtl/clamp_selftest.sv
 COSIM := build/rtl/clamp_selftest.vvp
 
-.PHONY: all cells rtl sim unit test bench layout crossings low_rc restrike_sweep schematic datasheet flow selftest_gates clean
+.PHONY: all cells rtl sim unit test bench layout crossings low_rc restrike_sweep bottom_sweep schematic datasheet flow selftest_gates clean
 
 all: cells rtl layout
 
@@ -102,3 +102,8 @@ selftest_gates: layout $(GATES)
 
 clean:
 	rm -rf build
+
+# bottom device sweep on the whole clamp's schematic, outside CI (about an hour on 6 cores);
+# the table in the design notes ("Bottom device sweep") comes from this run
+bottom_sweep: cells rtl
+	$(PYTHON) benches/bottom_sweep.py -j 6

@@ -28,6 +28,7 @@ meas tran m_peak_a max i(vsense)
 * first turn-on: the core's ground pin carries 0.3 A
 let ishunt = i(v.xdut.xshunt.vcore)
 meas tran m_on_ns when ishunt=0.3 rise=1
+meas tran m_on_rail_v find v(vdd) when ishunt=0.3 rise=1
 let m_on_ns = m_on_ns * 1e9
 
 * release: strike current when det_n returns to the rail
@@ -61,6 +62,7 @@ let m_bias_min_pct = 100 * m_bias_min_pct
 echo "peak_v = $&m_peak_v"
 echo "peak_a = $&m_peak_a"
 echo "on_ns = $&m_on_ns"
+echo "on_rail_v = $&m_on_rail_v"
 echo "release_ns = $&release_ns"
 echo "release_ma = $&m_release_ma"
 echo "bias_min_pct = $&m_bias_min_pct"
