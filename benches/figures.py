@@ -73,6 +73,15 @@ def largest(figures, names):
     return max(figures[name] for name in names)
 
 
+def quotient(figures, top, bottom):
+    missing = [name for name in (top, bottom) if name not in figures]
+    if missing:
+        raise FigureError("not printed: " + ", ".join(missing))
+    if figures[bottom] == 0:
+        raise FigureError(f"{bottom} is zero")
+    return figures[top] / figures[bottom]
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if len(argv) == 6 and argv[1] == "edges":
@@ -82,13 +91,22 @@ def main(argv):
     elif len(argv) >= 3 and argv[1] == "largest":
         groups = [group.partition("=") for group in argv[2:]]
         if any(not name or not sources for name, _, sources in groups):
-            raise FigureError("largest takes NAME=FIGURE,FIGURE,...")
+            raise FigureError("largest takes NAME=FIGURE,FIGURE,... or NAME=TOP/BOTTOM")
         figures = read_figures(os.path.join(folder, "run.log"))
-        results = [(name, largest(figures, sources.split(","))) for name, _, sources in groups]
-        for name, value in results:
+
+        # a quotient may use the figures picked before it
+        results = {}
+        for name, _, sources in groups:
+            known = {**figures, **results}
+            if "/" in sources:
+                top, _, bottom = sources.partition("/")
+                results[name] = quotient(known, top, bottom)
+            else:
+                results[name] = largest(known, sources.split(","))
+        for name, value in results.items():
             print(f"{name} = {value:.6g}")
     else:
-        raise FigureError("usage: figures.py edges FILE NAME LOW HIGH | largest NAME=FIGURE,... ...")
+        raise FigureError("usage: figures.py edges FILE NAME LOW HIGH | largest NAME=FIGURE,... NAME=TOP/BOTTOM ...")
 
 
 if __name__ == "__main__":

@@ -104,6 +104,43 @@ class Largest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
 
+class Quotient(unittest.TestCase):
+    def log(self, folder, lines):
+        with open(os.path.join(folder, "run.log"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def test_ratio_of_the_larger_readings(self):
+        # kit 80 nA by .op over ours 64 nA by transient: 1.25
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, ["ours_tran_na = 64", "ours_op_na = 63", "kit_tran_na = 79", "kit_op_na = 80"])
+            result = run(folder, "largest", "ours_na=ours_op_na,ours_tran_na",
+                         "kit_na=kit_tran_na,kit_op_na", "ratio=kit_na/ours_na")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(result.stdout.split("\n")[:3], ["ours_na = 64", "kit_na = 80", "ratio = 1.25"])
+
+    def test_order_of_top_and_bottom(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, ["a_na = 3", "b_na = 1.5"])
+            forward = run(folder, "largest", "ratio=a_na/b_na")
+            backward = run(folder, "largest", "ratio=b_na/a_na")
+        self.assertEqual(forward.stdout.strip(), "ratio = 2")
+        self.assertEqual(backward.stdout.strip(), "ratio = 0.5")
+
+    def test_zero_bottom_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, ["a_na = 3", "b_na = 0"])
+            result = run(folder, "largest", "ratio=a_na/b_na")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_missing_figure_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, ["ours_tran_na = 64", "ours_op_na = 63"])
+            result = run(folder, "largest", "ours_na=ours_tran_na,ours_op_na", "ratio=kit_na/ours_na")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+
 if __name__ == "__main__":
     suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
     outcome = unittest.TextTestRunner(verbosity=1).run(suite)
