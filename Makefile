@@ -74,7 +74,7 @@ restrike_sweep: layout
 	$(PYTHON) benches/restrike_sweep_table.py build/signoff/restrike_sweep doc/restrike_sweep.rst
 
 # every row's bench on the schematics, for the datasheet's side-by-side columns, outside CI
-ROW_BENCHES := strike ramp leak bias startup selftest gidl recovery powered powered_hold baseline \
+ROW_BENCHES := strike ramp leak bias startup selftest gidl recovery powered powered_hold baseline kit_idle \
 	status_sense_dead_rail status_sense_stack model
 schematic: rtl layout
 	signoff sim $(CONFIG) $(ROW_BENCHES) --schematic --out build/signoff/esd_clamp_schematic
