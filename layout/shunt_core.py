@@ -10,34 +10,45 @@ from sky130 import (finger_stripe, DNWELL, NWELL, DIFF, TAP, POLY, LICON, LI, MC
                     NSDM, PSDM, NPC, HVI, HVNTM, Cell, snap, area, ring, new_layout, write)
 
 # stack
-# Fingers of 25 um with a tap row at both ends keep every point of the stack within 15 um
-# of a tap (LU.2); 30 um fingers would not.
+# Fingers of 25 um with a tap row along both long sides of every row keep every point of the
+# stack within 13.4 um of a tap (LU.2); 30 um fingers would not.
 STACK = sizes()
 FINGER = STACK["finger"]
 TOP = {"length": STACK["top_l"], "pairs": STACK["top_fingers"] // 2}
-BOTTOM = {"length": STACK["bottom_l"], "pairs": STACK["bottom_fingers"] // 2}
+BOTTOM = {"length": STACK["bottom_l"], "rows": STACK["bottom_rows"],
+          "pairs": STACK["bottom_fingers"] // (2 * STACK["bottom_rows"])}
 SD = STACK["sd"]                         # source or drain stripe between two gates
-if STACK["top_rows"] != 1 or STACK["bottom_rows"] != 1:
-    raise SystemExit("layout/shunt_core.py draws one row a device")
+if STACK["top_rows"] != 1:
+    raise SystemExit("layout/shunt_core.py draws the top device in one row")
 
 # straps
 # We allow at most 36 mA of strike current per um of met1 or met2 width, which is 0.1 A/um2
 # in the 0.36 um metal and several times below what fuses aluminium in a 100 ns pulse.
 # The vdd and vss straps are met1 and met2 12 um high plus met2 over half a row, 36.5 um
 # together, so each carries the whole 1.3 A along the core's edge from either end. The mid
-# band carries its current straight across, from the top row to the bottom one.
+# band carries its current straight across, from the top row to the first bottom row. Below
+# that row, mid and vss run down the bottom rows on met2 strips, one over each stripe, so
+# that only met1 crosses them.
 STRAP = 12.0
+STRIP_GAP = 0.3
 
 # gate rails
-# Each rail is 9 um of met1 fed from one end: 0.125 Ohm/sq x 278 um / 9 um = 3.9 Ohm for gate
-# and 288 um / 9 um = 4.0 Ohm for bias, plus 0.2 Ohm in the bias hop over the ladder. Spread
-# over the row, the far finger's Elmore delay is R C / 2, about 29 ps on the 15 pF bottom gate
-# and 28 ps on the 14 pF top gate. The mid band covers them on met2, so nothing can strap
-# them from above, and a tap row along each side of the mid zone keeps LU.2. A rail over 3 um
-# wide must keep 0.28 um from other met1 (m1.3ab), so it reaches each gate contact by a tab.
+# The bias rail is 9 um of met1 fed from the left: 0.125 Ohm/sq x 288 um / 9 um = 4.0 Ohm,
+# plus 0.2 Ohm in the hop over the ladder. Spread over the row, the far finger's Elmore delay
+# is R C / 2, about 28 ps on the 14 pF top gate.
+# The bottom gate has a 9 um met1 rail in the mid zone and one between every two bottom rows
+# that face each other, joined at both ends by spines of met1 and met2, and gate is labelled
+# at both ends of the core so that the driver feeds both. One row of 240 fingers of 0.8 um
+# is 15 pF (2.98 fF/um2 of 11.6 nm oxide, and the overlaps), and its rail is
+# 0.125 x 262 um / 9 um = 3.6 Ohm across the fingers. Fed from both ends, the far finger, in
+# the middle, sees 1.0 Ohm and R C / 8 = 7 ps; fed from the left alone it would be 29 ps.
+# The mid band and strips cover the rails on met2, so nothing can strap them from above, and
+# a tap row along each long side of every row keeps LU.2. A rail over 3 um wide must keep
+# 0.28 um from other met1 (m1.3ab), so it reaches each gate contact by a tab.
 RAIL = 9.0
-MID_ZONE = 2 * RAIL + 0.88               # top row's diffusion to the bottom row's
+MID_ZONE = 2 * RAIL + 0.88               # top row's diffusion to the first bottom row's
 TAP_OFFSET = 1.45                        # tap row centre from its row's diffusion
+BACK_GAP = 1.41                          # two bottom rows back to back, a tap row between
 
 # bias ladder
 RUNG_W, RUNG_L = 0.42, 8.0
@@ -121,28 +132,78 @@ def rung(layout):
     return cell
 
 
+def bottom_plan(top):
+    """Each bottom row's top edge and facing, and the gate rails, tap rows and vss straps between rows.
+
+    Rows alternate, so that two rows share a vss strap back to back or a gate rail face to face.
+    The first row faces the top row and the last row faces up, so that its sources meet the vss
+    strap along the core's edge; with an even count the last two rows both face up.
+    """
+    rows, rails, taps, straps = [], [], [], []
+    y = top
+    for n in range(BOTTOM["rows"]):
+        up = n % 2 == 0 or n == BOTTOM["rows"] - 1
+        if rows:
+            edge = rows[-1][0] - FINGER
+            if rows[-1][1]:
+                taps.append(edge - BACK_GAP / 2)
+                straps.append((edge - BACK_GAP + 0.3, edge - 0.3))
+                y = edge - BACK_GAP
+            else:
+                taps.append(edge - TAP_OFFSET)
+                y = edge - 0.3
+            if up:
+                rails.append((y - RAIL, y))
+                y -= RAIL + 0.3
+                taps.append(y + TAP_OFFSET)
+        rows.append((y, up))
+    return rows, rails, taps, straps
+
+
+def crossings(blocked, low, high):
+    """The spans from low to high that keep 0.3 um from every blocked span."""
+    spans = []
+    for y1, y2 in sorted(blocked):
+        spans.append((low, y1 - 0.3))
+        low = y2 + 0.3
+    spans.append((low, high))
+    return [(y1, y2) for y1, y2 in spans if y2 - y1 > 1.0]
+
+
 def main():
     layout = new_layout()
     core = Cell(layout, "shunt_core")
 
     # stack rows
-    # The top device's row sits above the mirrored bottom row, both with their gate contacts
-    # facing the mid zone between them.
+    # The top device's row sits above the bottom device's rows, and the first bottom row
+    # faces it across the mid zone. The bottom rows end under the top row's right end, so
+    # that the slack at the left holds the gate spine.
     top_cells = unit_cells(layout, "stack_top", TOP["length"], "inner")
     bottom_cells = unit_cells(layout, "stack_bottom", BOTTOM["length"], "outer")
     top_length = draw_row(core, top_cells, TOP["pairs"], 0, 0, False)
     bottom_length = BOTTOM["pairs"] * bottom_cells[2] + SD
-    bottom_x = snap((top_length - bottom_length) / 2)
-    draw_row(core, bottom_cells, BOTTOM["pairs"], bottom_x, -MID_ZONE, True)
-    bottom_y = -MID_ZONE - FINGER
+    if bottom_length > top_length:
+        raise SystemExit("layout/shunt_core.py: the bottom rows are longer than the top row; "
+                         "give stack_bottom_rows more rows")
+    bottom_x = snap(top_length - bottom_length)
+    rows, rails, taps, straps = bottom_plan(-MID_ZONE)
+    tab = Cell(layout, "gate_tab")
+    tab.box(MET1, -0.145, -0.44, 0.145, -0.16)
+    core.place(tab, SD + TOP["length"] / 2, 0, False, 2 * TOP["pairs"], TOP["length"] + SD)
+    for top, up in rows:
+        origin = top if up else top - FINGER
+        draw_row(core, bottom_cells, BOTTOM["pairs"], bottom_x, origin, up)
+        core.place(tab, bottom_x + SD + BOTTOM["length"] / 2, origin, up, 2 * BOTTOM["pairs"],
+                   BOTTOM["length"] + SD)
+    bottom_y = rows[-1][0] - FINGER
     bias_rail = (-0.3 - RAIL, -0.3)
-    gate_rail = (-MID_ZONE + 0.3, -MID_ZONE + 0.3 + RAIL)
+    gate_rails = [(-MID_ZONE + 0.3, -MID_ZONE + 0.3 + RAIL)] + rails
 
-    # guard ring and the tap rows of the mid zone
+    # guard ring and the tap rows between rows
     guard = db.DBox(-0.91, bottom_y - 0.91, top_length + 0.91, FINGER + 0.91)
     ring(core, guard, 0.41)
     implant = area(guard.enlarged(0.125, 0.125)) - area(guard.enlarged(-0.535, -0.535))
-    for tap_centre in (-TAP_OFFSET, -MID_ZONE + TAP_OFFSET):
+    for tap_centre in [-TAP_OFFSET, -MID_ZONE + TAP_OFFSET] + taps:
         core.box(TAP, guard.left, tap_centre - 0.205, guard.right, tap_centre + 0.205)
         core.row(LICON, guard.left + 0.8, guard.right - 0.8, tap_centre - 0.085, tap_centre + 0.085, 0.17, 0.34)
         core.box(LI, guard.left, tap_centre - 0.125, guard.right, tap_centre + 0.125)
@@ -153,6 +214,7 @@ def main():
     left = -4.5
     ladder_x, ladder_y = top_length + 7.3, -4.75
     right = ladder_x + (RUNGS - 1) * RUNG_PITCH + 4.9
+    ladder_vss = ladder_x + (RUNGS - 2) * RUNG_PITCH + 1.75
     vdd_low, cell_top = FINGER + 0.3, FINGER + 0.3 + STRAP
     vss_high, cell_bottom = bottom_y - 0.3, bottom_y - 0.3 - STRAP
 
@@ -165,28 +227,56 @@ def main():
     core.grid(VIA, left + 0.3, cell_bottom + 0.2, right - 0.3, vss_high - 0.2, 0.15, 0.5)
 
     # mid band
-    core.box(MET2, 0, bottom_y + FINGER / 2 + 0.25, top_length, FINGER / 2 - 0.25)
+    pitch = BOTTOM["length"] + SD
+    half = (pitch - STRIP_GAP) / 2
+    band = (snap(bottom_x + SD / 2 - half), snap(bottom_x + bottom_length - SD / 2 + half))
+    mid_end = -MID_ZONE - FINGER / 2 + 0.25
+    vss_end = bottom_y + FINGER / 2 - 0.25
+    core.box(MET2, 0, 0, top_length, FINGER / 2 - 0.25)
+    core.box(MET2, band[0], mid_end, band[1], 0)
+
+    # mid and vss strips
+    # One strip over each stripe of the bottom rows, from the mid band down to the last row's
+    # middle for a drain and from the first row's middle down to the vss band for a source.
+    if BOTTOM["rows"] > 1:
+        for k in range(2 * BOTTOM["pairs"] + 1):
+            centre = bottom_x + k * pitch + SD / 2
+            low, high = (vss_end + 0.5, mid_end) if k % 2 else (vss_end, mid_end - STRIP_GAP)
+            core.box(MET2, snap(centre - half), low, snap(centre + half), high)
+
+    # vss straps between rows
+    for y1, y2 in straps:
+        core.box(MET1, band[0], y1, guard.right + 1.0, y2)
+        core.row(MCON, band[0] + 0.3, guard.right - 0.8, (y1 + y2) / 2 - 0.085, (y1 + y2) / 2 + 0.085, 0.17, 0.36)
 
     # guard ring metal
     # The top side lies under the vdd strap, so it is tied through li. The sides open where
-    # the gate rails leave.
+    # the rails leave.
     core.row(MCON, guard.left + 0.3, guard.right - 0.3, guard.bottom + 0.12, guard.bottom + 0.29, 0.17, 0.36)
-    sides = ((guard.left - 1.0, -0.3, guard.left + 0.205, gate_rail),
-             (top_length + 0.3, guard.right + 1.0, guard.right - 0.205, bias_rail))
-    for x1, x2, x, rail in sides:
-        for y1, y2 in ((vss_high - 0.5, rail[0] - 0.3), (rail[1] + 0.3, FINGER)):
+    sides = ((guard.left - 1.0, -0.3, guard.left + 0.205, gate_rails[:1]),
+             (top_length + 0.3, guard.right + 1.0, guard.right - 0.205, [bias_rail] + gate_rails))
+    for x1, x2, x, blocked in sides:
+        for y1, y2 in crossings(blocked, vss_high - 0.5, FINGER):
             core.box(MET1, x1, y1, x2, y2)
             core.column(MCON, x - 0.085, x + 0.085, max(y1, guard.bottom + 0.5) + 0.1, y2 - 0.1, 0.17, 0.36)
 
-    # gate rails
-    tab = Cell(layout, "gate_tab")
-    tab.box(MET1, -0.145, -0.44, 0.145, -0.16)
-    for length, pairs, x, y, mirrored in ((TOP["length"], TOP["pairs"], 0, 0, False),
-                                          (BOTTOM["length"], BOTTOM["pairs"], bottom_x, -MID_ZONE, True)):
-        core.place(tab, x + SD + length / 2, y, mirrored, 2 * pairs, length + SD)
+    # gate rails and spines
+    # The spines join the rails at both ends, the left one in the slack beside the bottom
+    # rows and the right one outside the ring, below the ladder.
+    spines = ((0, band[0] - STRIP_GAP, band[0] - STRIP_GAP),
+              (guard.right + 1.3, ladder_vss - 0.3, right))
+    spine_low, spine_high = gate_rails[-1][0], gate_rails[0][1]
+    for x1, x2, metal2_end in spines:
+        if x2 - x1 < 1.0:
+            continue
+        core.box(MET1, x1, spine_low, x2, spine_high)
+        core.box(MET2, x1, spine_low, metal2_end, spine_high)
+        core.grid(VIA, x1 + 0.3, spine_low + 0.2, x2 - 0.3, spine_high - 0.2, 0.15, 0.5)
+    core.box(MET1, left, gate_rails[0][0], spines[1][0], gate_rails[0][1])
+    for y1, y2 in gate_rails[1:]:
+        core.box(MET1, 0, y1, spines[1][0], y2)
 
     # The bias rail climbs to met2 outside the ring and crosses the ladder to its tap.
-    core.box(MET1, left, gate_rail[0], bottom_x + bottom_length, gate_rail[1])
     core.box(MET1, 0.1, bias_rail[0], ladder_x - 4.3, bias_rail[1])
     hop, tap_x = ladder_x - 4.6, ladder_x + 3 * RUNG_PITCH + 1.9
     core.box(MET2, hop - 1.3, bias_rail[0], tap_x + 0.3, bias_rail[1])
@@ -205,13 +295,14 @@ def main():
     for layer in (MET1, MET2):
         core.label(layer, "vdd", middle, cell_top - 1.0)
         core.label(layer, "vss", middle, cell_bottom + 1.0)
-    core.label(MET1, "gate", left + 0.5, sum(gate_rail) / 2)
-    core.label(MET1, "gate", bottom_x + bottom_length - 0.5, sum(gate_rail) / 2)
+    core.label(MET1, "gate", left + 0.5, sum(gate_rails[0]) / 2)
+    core.label(MET2, "gate", right - 0.5, sum(gate_rails[0]) / 2)
     core.label(MET1, "bias", ladder_x - 4.8, sum(bias_rail) / 2)
     core.label(MET1, "bias", 0.6, sum(bias_rail) / 2)
     core.label(MET2, "mid", middle, -MID_ZONE / 2)
 
-    write(layout, core, "shunt_core")
+    height = cell_top - cell_bottom
+    write(layout, core, "shunt_core", (1600, 40 * round(40 * height / (right - left))))
 
 
 def draw_ladder(layout, core, x0, y0, vdd_low, vss_high):

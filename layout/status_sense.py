@@ -168,7 +168,10 @@ def main():
     top_row, top_length = replica_row(layout, "replica_top", TOP_FINGERS, TOP_L, "inner")
     bottom_row, bottom_length = replica_row(layout, "replica_bottom", BOTTOM_FINGERS, BOTTOM_L, "outer")
     cell.place(top_row, 0, 0)
-    bottom_x = snap((top_length - bottom_length) / 2)
+    # A bottom row longer than the top row grows to the left, away from the logic.
+    slack = top_length - bottom_length
+    bottom_x = snap(slack / 2 if slack > 0 else slack)
+    edge = min(0, bottom_x)
     cell.place(bottom_row, bottom_x, -MID_ZONE, mirrored=True)
     bottom_y = -MID_ZONE - FINGER
 
@@ -176,12 +179,12 @@ def main():
     bias_rail = (-0.16 - RAIL, -0.16)
     gate_rail = (-MID_ZONE + 0.16, -MID_ZONE + 0.16 + RAIL)
     rail_end = 3.0
-    cell.box(MET1, 0.1, bias_rail[0], rail_end, bias_rail[1])
-    cell.box(MET1, 0.1, gate_rail[0], rail_end, gate_rail[1])
+    cell.box(MET1, edge + 0.1, bias_rail[0], rail_end, bias_rail[1])
+    cell.box(MET1, edge + 0.1, gate_rail[0], rail_end, gate_rail[1])
     cell.label(MET1, "bias", rail_end - 0.3, sum(bias_rail) / 2)
     cell.label(MET1, "gate", rail_end - 0.3, sum(gate_rail) / 2)
     tap_centre = -MID_ZONE / 2
-    left = -0.91
+    left = edge - 0.91
     cell.box(TAP, left, tap_centre - 0.205, rail_end, tap_centre + 0.205)
     cell.row(LICON, left + 0.8, rail_end - 0.3, tap_centre - 0.085, tap_centre + 0.085, 0.17, 0.34)
     cell.box(LI, left, tap_centre - 0.125, rail_end, tap_centre + 0.125)
@@ -193,7 +196,7 @@ def main():
     sense_x = 3.2
     strap = (FINGER + 0.1, FINGER + 1.1)
     cell.box(MET2, 0, FINGER / 2 + 0.25, sense_x + 0.3, FINGER + 0.2)
-    cell.box(MET2, 0, bottom_y + FINGER / 2 + 0.25, top_length, FINGER / 2 - 0.25)
+    cell.box(MET2, edge, bottom_y + FINGER / 2 + 0.25, top_length, FINGER / 2 - 0.25)
     cell.box(MET2, bottom_x, bottom_y - 0.2, bottom_x + bottom_length, bottom_y + FINGER / 2 - 0.25)
     cell.label(MET2, "mid", top_length / 2, tap_centre)
 
@@ -300,7 +303,7 @@ def main():
     tap_ring(cell, ring_box, RING)
     for centre in (centres_a["vss"], centres_b["vss"], centres_c["vss"]):
         cell.box(VIA, VSS_X - 0.075, centre - 0.075, VSS_X + 0.075, centre + 0.075)
-    cell.box(MET1, 0, bottom_y - 0.91, ring_box.right, bottom_y - 0.3)
+    cell.box(MET1, edge, bottom_y - 0.91, ring_box.right, bottom_y - 0.3)
     cell.label(MET1, "vss", 10.0, bottom_y - 0.6)
     cell.box(HVI, ring_box.left, ring_box.bottom, ring_box.right, ring_box.top)
 
