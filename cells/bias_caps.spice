@@ -2,9 +2,11 @@
 .subckt bias_caps vdd vss bias
 
 * upper half, vdd to bias
-* Eighteen 28 x 28 um units a side (28.5 pF) hold bias above 45% of the rail against the top
-* stack gate at the low-capacitance corner. Both halves put bias on the top plate, so the met3
-* plate parasitic lands on the rails and not on bias.
+* Twenty 28 x 28 um units above bias and sixteen below (31.8 and 25.4 pF typical). On a strike
+* the top stack gate pulls bias down, and with the top device at 720 fingers an even split no
+* longer holds bias above 45% of the rail at the low-capacitance corner, so the upper half is the
+* larger. At rest the ladder holds bias at half the rail whatever the split. Both halves put bias
+* on the top plate, so the met3 plate parasitic lands on the rails and not on bias.
 xupper1 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xupper2 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xupper3 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
@@ -23,6 +25,8 @@ xupper15 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xupper16 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xupper17 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xupper18 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper19 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xupper20 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * lower half, bias to vss
 xlower1 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
@@ -41,6 +45,4 @@ xlower13 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlower14 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlower15 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xlower16 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xlower17 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xlower18 bias vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 .ends bias_caps
