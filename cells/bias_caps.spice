@@ -3,9 +3,10 @@
 
 * upper half, vdd to bias
 * Twenty 28 x 28 um units above bias and sixteen below (31.8 and 25.4 pF typical). On a strike
-* the top stack gate pulls bias down, and with the top device at 720 fingers an even split no
-* longer holds bias above 45% of the rail at the low-capacitance corner, so the upper half is the
-* larger. At rest the ladder holds bias at half the rail whatever the split. Both halves put bias
+* the top stack gate pulls bias down, and the top device at 720 fingers doubles that load. With
+* it, schematic runs of bias_caps_share (signoff sim, ss_cold, -20 C) gave 43.6% for eighteen
+* units a side and 47.7% for this split, against 45%, and the extracted layout 47.9% in signoff
+* run. At rest the ladder holds bias at half the rail whatever the split. Both halves put bias
 * on the top plate, so the met3 plate parasitic lands on the rails and not on bias.
 xupper1 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xupper2 bias vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
