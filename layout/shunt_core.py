@@ -14,41 +14,52 @@ from sky130 import (finger_stripe, DNWELL, NWELL, DIFF, TAP, POLY, LICON, LI, MC
 # stack within 13.4 um of a tap (LU.2); 30 um fingers would not.
 STACK = sizes()
 FINGER = STACK["finger"]
-TOP = {"length": STACK["top_l"], "pairs": STACK["top_fingers"] // 2}
+TOP = {"length": STACK["top_l"], "rows": STACK["top_rows"],
+       "pairs": STACK["top_fingers"] // (2 * STACK["top_rows"])}
 BOTTOM = {"length": STACK["bottom_l"], "rows": STACK["bottom_rows"],
           "pairs": STACK["bottom_fingers"] // (2 * STACK["bottom_rows"])}
 SD = STACK["sd"]                         # source or drain stripe between two gates
-if STACK["top_rows"] != 1:
-    raise SystemExit("layout/shunt_core.py draws the top device in one row")
+if TOP["rows"] > 2:
+    raise SystemExit("layout/shunt_core.py draws the top device in one or two rows")
 
 # straps
 # We allow at most 36 mA of strike current per um of met1 or met2 width, which is 0.1 A/um2
 # in the 0.36 um metal and several times below what fuses aluminium in a 100 ns pulse.
 # The vdd and vss straps are met1 and met2 12 um high plus met2 over half a row, 36.5 um
 # together, so each carries the whole 1.3 A along the core's edge from either end. The mid
-# band carries its current straight across, from the top row to the first bottom row. Below
-# that row, mid and vss run down the bottom rows on met2 strips, one over each stripe, so
-# that only met1 crosses them.
+# band carries its current straight across, from the last top row to the first bottom row,
+# over at least 245 um. With two top rows, mid and vdd cross the bias rail and the rows on
+# met2 strips, one over each stripe: 181 mid and 180 vdd strips of 0.49 um, 88 um of each
+# where half of 1.3 A needs 18 um, each carrying one stripe's 3.6 mA. Below the first bottom
+# row, mid and vss run down the bottom rows on met2 strips in the same way, so that only met1
+# crosses them. At 440 fingers of 2.5 um in five rows a bottom strip is 2.49 um wide and
+# carries at most eight fingers' 24 mA.
 STRAP = 12.0
 STRIP_GAP = 0.3
 
 # gate rails
-# The bias rail is 9 um of met1 fed from the left: 0.125 Ohm/sq x 288 um / 9 um = 4.0 Ohm,
-# plus 0.2 Ohm in the hop over the ladder. Spread over the row, the far finger's Elmore delay
-# is R C / 2, about 28 ps on the 14 pF top gate.
-# The bottom gate has a 9 um met1 rail in the mid zone and one between every two bottom rows
-# that face each other, joined at both ends by spines of met1 and met2, and gate is labelled
-# at both ends of the core so that the driver feeds both. One row of 240 fingers of 0.8 um
-# is 15 pF (2.98 fF/um2 of 11.6 nm oxide, and the overlaps), and its rail is
-# 0.125 x 262 um / 9 um = 3.6 Ohm across the fingers. Fed from both ends, the far finger, in
-# the middle, sees 1.0 Ohm and R C / 8 = 7 ps; fed from the left alone it would be 29 ps.
+# The bias rail is 9 um of met1 under the first top row, shared by the second. Strips cover
+# it over the rows, so it runs out past the ring at both ends to be reached from above.
+# It is 0.125 Ohm/sq x 285 um / 9 um = 4.0 Ohm across the fingers, plus 0.2 Ohm in the hop
+# over the ladder. A top row of 360 fingers of 0.5 um is 14.5 pF (2.98 fF/um2 of 11.6 nm
+# oxide, and the overlaps). Fed from one end, the far finger's Elmore delay is R C / 2,
+# 29 ps on one row and 59 ps on two; fed from both ends it is R C / 8, 8 and 16 ps.
+# The bottom gate has a 9 um met1 rail below the last top row and one between every two
+# bottom rows that face each other, joined at both ends by spines of met1 and met2, and gate
+# is labelled at both ends of the core so that the driver feeds both. One row of 240 fingers
+# of 0.8 um is 15 pF, and its rail is 0.125 x 262 um / 9 um = 3.6 Ohm across the fingers.
+# Fed from both ends, the far finger, in the middle, sees 0.9 Ohm and R C / 8 = 7 ps; fed
+# from the left alone it would be 27 ps. At 440 fingers of 2.5 um in five rows, a rail
+# between two rows carries 33 pF on 3.4 Ohm, 14 ps, and the spines (0.28 and 0.20 Ohm to the
+# last rail) bring the far finger of the last rail to 20 ps. At 400 fingers in four rows it
+# is 38 pF on 3.9 Ohm, 18 ps, and 25 ps through the spines, the left one being only 4 um wide.
 # The mid band and strips cover the rails on met2, so nothing can strap them from above, and
 # a tap row along each long side of every row keeps LU.2. A rail over 3 um wide must keep
 # 0.28 um from other met1 (m1.3ab), so it reaches each gate contact by a tab.
 RAIL = 9.0
-MID_ZONE = 2 * RAIL + 0.88               # top row's diffusion to the first bottom row's
+RAIL_GAP = 0.28
 TAP_OFFSET = 1.45                        # tap row centre from its row's diffusion
-BACK_GAP = 1.41                          # two bottom rows back to back, a tap row between
+BACK_GAP = 1.41                          # two rows back to back, a tap row between
 
 # bias ladder
 RUNG_W, RUNG_L = 0.42, 8.0
@@ -132,6 +143,25 @@ def rung(layout):
     return cell
 
 
+def top_plan():
+    """Each top row's top edge and facing, the bias rail, the first gate rail and the tap rows.
+
+    The first row faces down onto the bias rail. A second row faces it from below across the
+    same rail, so its mid stripes run out at its far side, as a bottom row's vss stripes do.
+    """
+    bias_rail = (-0.3 - RAIL, -0.3)
+    rows, taps = [(FINGER, False)], [-TAP_OFFSET]
+    gate_top = bias_rail[0] - RAIL_GAP
+    if TOP["rows"] == 2:
+        y = bias_rail[0] - 0.3
+        rows.append((y, True))
+        taps += [y + TAP_OFFSET, y - FINGER - BACK_GAP / 2]
+        gate_top = y - FINGER - 0.5 - RAIL_GAP
+    gate_rail = (gate_top - RAIL, gate_top)
+    taps.append(gate_rail[0] - 0.3 + TAP_OFFSET)
+    return rows, bias_rail, gate_rail, taps
+
+
 def bottom_plan(top):
     """Each bottom row's top edge and facing, and the gate rails, tap rows and vss straps between rows.
 
@@ -175,35 +205,40 @@ def main():
     core = Cell(layout, "shunt_core")
 
     # stack rows
-    # The top device's row sits above the bottom device's rows, and the first bottom row
-    # faces it across the mid zone. The bottom rows end under the top row's right end, so
-    # that the slack at the left holds the gate spine.
-    top_cells = unit_cells(layout, "stack_top", TOP["length"], "inner")
-    bottom_cells = unit_cells(layout, "stack_bottom", BOTTOM["length"], "outer")
-    top_length = draw_row(core, top_cells, TOP["pairs"], 0, 0, False)
-    bottom_length = BOTTOM["pairs"] * bottom_cells[2] + SD
-    if bottom_length > top_length:
-        raise SystemExit("layout/shunt_core.py: the bottom rows are longer than the top row; "
-                         "give stack_bottom_rows more rows")
-    bottom_x = snap(top_length - bottom_length)
-    rows, rails, taps, straps = bottom_plan(-MID_ZONE)
+    # The top device's rows sit above the bottom device's, and the first bottom row faces the
+    # last top row across the first gate rail. The bottom rows end under the top rows' right
+    # end, so that the slack at the left holds the gate spine.
+    top_rows, bias_rail, first_rail, top_taps = top_plan()
     tab = Cell(layout, "gate_tab")
     tab.box(MET1, -0.145, -0.44, 0.145, -0.16)
-    core.place(tab, SD + TOP["length"] / 2, 0, False, 2 * TOP["pairs"], TOP["length"] + SD)
+    top_cells = {False: unit_cells(layout, "stack_top", TOP["length"], "inner")}
+    if TOP["rows"] == 2:
+        top_cells[True] = unit_cells(layout, "stack_top_up", TOP["length"], "outer")
+    for top, up in top_rows:
+        origin = top if up else top - FINGER
+        top_length = draw_row(core, top_cells[up], TOP["pairs"], 0, origin, up)
+        core.place(tab, SD + TOP["length"] / 2, origin, up, 2 * TOP["pairs"], TOP["length"] + SD)
+    top_bottom = top_rows[-1][0] - FINGER
+    bottom_cells = unit_cells(layout, "stack_bottom", BOTTOM["length"], "outer")
+    bottom_length = BOTTOM["pairs"] * bottom_cells[2] + SD
+    if bottom_length > top_length:
+        raise SystemExit("layout/shunt_core.py: the bottom rows are longer than the top rows; "
+                         "give stack_bottom_rows more rows")
+    bottom_x = snap(top_length - bottom_length)
+    rows, rails, taps, straps = bottom_plan(first_rail[0] - 0.3)
     for top, up in rows:
         origin = top if up else top - FINGER
         draw_row(core, bottom_cells, BOTTOM["pairs"], bottom_x, origin, up)
         core.place(tab, bottom_x + SD + BOTTOM["length"] / 2, origin, up, 2 * BOTTOM["pairs"],
                    BOTTOM["length"] + SD)
     bottom_y = rows[-1][0] - FINGER
-    bias_rail = (-0.3 - RAIL, -0.3)
-    gate_rails = [(-MID_ZONE + 0.3, -MID_ZONE + 0.3 + RAIL)] + rails
+    gate_rails = [first_rail] + rails
 
     # guard ring and the tap rows between rows
     guard = db.DBox(-0.91, bottom_y - 0.91, top_length + 0.91, FINGER + 0.91)
     ring(core, guard, 0.41)
     implant = area(guard.enlarged(0.125, 0.125)) - area(guard.enlarged(-0.535, -0.535))
-    for tap_centre in [-TAP_OFFSET, -MID_ZONE + TAP_OFFSET] + taps:
+    for tap_centre in top_taps + taps:
         core.box(TAP, guard.left, tap_centre - 0.205, guard.right, tap_centre + 0.205)
         core.row(LICON, guard.left + 0.8, guard.right - 0.8, tap_centre - 0.085, tap_centre + 0.085, 0.17, 0.34)
         core.box(LI, guard.left, tap_centre - 0.125, guard.right, tap_centre + 0.125)
@@ -230,10 +265,23 @@ def main():
     pitch = BOTTOM["length"] + SD
     half = (pitch - STRIP_GAP) / 2
     band = (snap(bottom_x + SD / 2 - half), snap(bottom_x + bottom_length - SD / 2 + half))
-    mid_end = -MID_ZONE - FINGER / 2 + 0.25
+    mid_end = rows[0][0] - FINGER / 2 + 0.25
     vss_end = bottom_y + FINGER / 2 - 0.25
-    core.box(MET2, 0, 0, top_length, FINGER / 2 - 0.25)
-    core.box(MET2, band[0], mid_end, band[1], 0)
+    core.box(MET2, 0, top_bottom, top_length, top_bottom + FINGER / 2 - 0.25)
+    core.box(MET2, band[0], mid_end, band[1], top_bottom)
+
+    # top strips
+    # With two top rows, one strip over each of their stripes carries mid from the first
+    # row's lower half down to the mid band and vdd from the vdd band down to the second
+    # row's upper half.
+    if TOP["rows"] > 1:
+        top_pitch = TOP["length"] + SD
+        top_half = (top_pitch - STRIP_GAP) / 2
+        for k in range(2 * TOP["pairs"] + 1):
+            centre = k * top_pitch + SD / 2
+            shift = 0.25 if k % 2 else -0.25
+            core.box(MET2, snap(centre - top_half), top_bottom + FINGER / 2 + shift,
+                     snap(centre + top_half), FINGER / 2 + shift)
 
     # mid and vss strips
     # One strip over each stripe of the bottom rows, from the mid band down to the last row's
@@ -253,7 +301,7 @@ def main():
     # The top side lies under the vdd strap, so it is tied through li. The sides open where
     # the rails leave.
     core.row(MCON, guard.left + 0.3, guard.right - 0.3, guard.bottom + 0.12, guard.bottom + 0.29, 0.17, 0.36)
-    sides = ((guard.left - 1.0, -0.3, guard.left + 0.205, gate_rails[:1]),
+    sides = ((guard.left - 1.0, -0.3, guard.left + 0.205, [bias_rail] + gate_rails[:1]),
              (top_length + 0.3, guard.right + 1.0, guard.right - 0.205, [bias_rail] + gate_rails))
     for x1, x2, x, blocked in sides:
         for y1, y2 in crossings(blocked, vss_high - 0.5, FINGER):
@@ -277,7 +325,7 @@ def main():
         core.box(MET1, 0, y1, spines[1][0], y2)
 
     # The bias rail climbs to met2 outside the ring and crosses the ladder to its tap.
-    core.box(MET1, 0.1, bias_rail[0], ladder_x - 4.3, bias_rail[1])
+    core.box(MET1, left, bias_rail[0], ladder_x - 4.3, bias_rail[1])
     hop, tap_x = ladder_x - 4.6, ladder_x + 3 * RUNG_PITCH + 1.9
     core.box(MET2, hop - 1.3, bias_rail[0], tap_x + 0.3, bias_rail[1])
     for x in (hop - 1.0, hop - 0.5, hop):
@@ -298,8 +346,8 @@ def main():
     core.label(MET1, "gate", left + 0.5, sum(gate_rails[0]) / 2)
     core.label(MET2, "gate", right - 0.5, sum(gate_rails[0]) / 2)
     core.label(MET1, "bias", ladder_x - 4.8, sum(bias_rail) / 2)
-    core.label(MET1, "bias", 0.6, sum(bias_rail) / 2)
-    core.label(MET2, "mid", middle, -MID_ZONE / 2)
+    core.label(MET1, "bias", left + 0.5, sum(bias_rail) / 2)
+    core.label(MET2, "mid", middle, (top_bottom + rows[0][0]) / 2)
 
     height = cell_top - cell_bottom
     write(layout, core, "shunt_core", (1600, 40 * round(40 * height / (right - left))))
