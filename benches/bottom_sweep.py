@@ -30,22 +30,21 @@ POINTS = [
     (360, 2.0, 720),
     (400, 2.0, 720),
     (400, 2.25, 720),
-    (440, 2.25, 720),
+    (360, 2.5, 720),
     (400, 2.5, 720),
     (440, 2.5, 720),
-    (480, 2.5, 720),
-    (400, 2.5, 900),
-    (440, 2.5, 900),
-    (480, 3.0, 720),
+    (400, 3.0, 720),
 ]
 
 # driver
-# The driver's lengths stay as built (stage-2 NMOS at 1 um, stage-3 PMOS at 0.5 um): drawn at 2 and
-# 0.8 um for idle current, the driver missed the lag at every scale on these loads (design notes,
-# "Bottom device sweep"). The three devices on the turn-on path (stage-1 PMOS, stage-2 NMOS, stage-3
-# PMOS) grow together with the scale. The stage-3 NMOS, weak on purpose, grows with the bottom gate's
-# area so that gate falls over the same time at release.
-TURN_ON = ("xmp1", "xmn2", "xmp3")
+# The driver's lengths stay as built (stage-2 NMOS at 1 um, stage-3 PMOS at 0.5 um): drawn at 1.5 to 2 um
+# and 0.6 to 0.8 um for idle current, it missed the lag on these loads (design notes, "Driver lengths
+# for idle current"). The three devices on the turn-on path grow with the scale from a stage-1 PMOS of
+# 300 um, a stage-2 NMOS of 262.5 um and a stage-3 PMOS of 3,000 um, which puts more of the gain in the
+# first stage than the built driver does: its leakage is PMOS leakage, a hundred times below the
+# stage-2 NMOS's at tt. The stage-3 NMOS, weak on purpose, grows with the bottom gate's area so that
+# gate falls over the same time at release. The built point keeps the built driver.
+TURN_ON = {"xmp1": 300.0, "xmn2": 262.5, "xmp3": 3000.0}
 WEAK = "xmn3"
 FINGER_DRIVER = 20.0
 SD = 0.29
@@ -101,8 +100,8 @@ def rewrite_driver(text, scale, gate_ratio=1.0):
         match = re.match(r"^(x\w+)( .*? sky130_fd_pr__[np]fet_g5v0d10v5) w=([\d.]+) l=([\d.]+) nf=(\d+) .*$", line)
         if match and (match.group(1) in TURN_ON or match.group(1) == WEAK):
             name, width, length = match.group(1), float(match.group(3)), float(match.group(4))
-            factor = scale if name in TURN_ON else gate_ratio
-            fingers = max(1, round(width * factor / FINGER_DRIVER))
+            target = TURN_ON[name] * scale if name in TURN_ON else width * gate_ratio
+            fingers = max(1, round(target / FINGER_DRIVER))
             drains = (fingers + 1) // 2
             sources = fingers + 1 - drains
             stripe_a, stripe_p = FINGER_DRIVER * SD, 2 * FINGER_DRIVER + 2 * SD
@@ -187,10 +186,27 @@ def lag(point, scale, base):
     return next(iter(values.values()))["gate_lag_ns"]
 
 
-SCALES = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
+SCALES = (1.5, 2.0, 2.33, 2.67, 3.0, 3.5, 4.0, 5.0)
 
 
 def size_driver(point, base):
+    if (point["bottom_fingers"], point["bottom_l"], point["top_fingers"]) == (
+            BOTTOM_DRAWN_FINGERS, BOTTOM_DRAWN_L, TOP_DRAWN_FINGERS):
+        point.update({"driver_scale": 0.0, "lag_ns": lag_built(point, base), "lag_scan": {},
+                      "driver_area": DRIVER_DRAWN, "driver_devices": {}})
+        return point
+    return size_driver_scan(point, base)
+
+
+def lag_built(point, base):
+    with open(os.path.join(point["folder"], "cells", "driver.spice"), "w") as handle:
+        handle.write(base)
+    _, text = run(["signoff", "sim", "signoff/driver.toml", "driver_lag", "--schematic", "--corner", "ss_cold",
+                   "--out", "runs/lag_built"], point["folder"], os.path.join(point["folder"], "lag_built.log"))
+    return next(iter(figures(text, "driver_lag").values()))["gate_lag_ns"]
+
+
+def size_driver_scan(point, base):
     """The least scale whose lag at ss_cold, 1.6 V is under the target, else the one with the least lag.
 
     The lag is not monotonic in the scale: past a few times today's driver each stage loads the one
@@ -230,12 +246,33 @@ LONG_JOBS = [
 def bench(point, job):
     bench_name, tag, arguments, figure = job
     folder = point["folder"]
-    _, text = run(["signoff", "sim", "signoff/esd_clamp.toml", bench_name, "--schematic", "--samples", "0",
-                   *arguments, "--out", f"runs/{tag}"], folder, os.path.join(folder, f"{tag}.log"))
-    values = figures(text, bench_name)
-    if len(values) != 1:
-        return tag, None
-    return tag, next(iter(values.values()))
+    run(["signoff", "sim", "signoff/esd_clamp.toml", bench_name, "--schematic", "--samples", "0",
+         *arguments, "--out", f"runs/{tag}"], folder, os.path.join(folder, f"{tag}.log"))
+    return tag, collect(folder, job)
+
+
+def collect(folder, job):
+    """The run's figures: signoff's summary line (which holds the post step's figures but may be cut
+    short) completed by the deck's own "name = value" lines from its run folder."""
+    bench_name, tag, _, figure = job
+    log = os.path.join(folder, f"{tag}.log")
+    if not os.path.isfile(log):
+        return None
+    with open(log) as handle:
+        summary = figures(handle.read(), bench_name)
+    if len(summary) != 1:
+        return None
+    values = next(iter(summary.values()))
+    runs = os.path.join(folder, "runs", tag, "spec", bench_name)
+    for corner in sorted(os.listdir(runs)) if os.path.isdir(runs) else []:
+        deck_log = os.path.join(runs, corner, "run.log")
+        if os.path.isfile(deck_log):
+            with open(deck_log) as handle:
+                for line in handle:
+                    match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
+                    if match:
+                        values.setdefault(match.group(1), float(match.group(2)))
+    return values if figure in values else None
 
 
 def area(point):
@@ -264,7 +301,8 @@ def table(points):
         rail = max((values.get("on_rail_v", float("nan")) for _, values in strikes), default=float("nan"))
         rows.append([
             f"{point['bottom_fingers'] * 25:,} / {point['bottom_l']:g} ({point['top_fingers'] * 25:,} / {TOP_L:g})",
-            f"{point['top_rows']} + {point['bottom_rows']}", f"{point.get('driver_scale', float('nan')):.2f}",
+            f"{point['top_rows']} + {point['bottom_rows']}",
+            f"{point['driver_scale']:.2f}" if point.get("driver_scale") else "built",
             f"{point.get('lag_ns', float('nan')):.2f}",
             value("leak_tt", "leak_na"), value("leak_ff", "leak_na"),
             f"{worst[1]['peak_v']:.3f} ({worst[0][7:]})" if worst else "not run",
@@ -283,10 +321,21 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", type=int, default=5)
     parser.add_argument("--only", help="comma-separated point indices")
+    parser.add_argument("--table", action="store_true", help="rebuild the table from the run folders")
     args = parser.parse_args()
     os.makedirs(OUT, exist_ok=True)
     points = POINTS if not args.only else [POINTS[int(i)] for i in args.only.split(",")]
     base = driver_lines(os.path.join(ROOT, "cells", "driver.spice"))
+    if args.table:
+        with open(os.path.join(OUT, "points.json")) as handle:
+            sized = json.load(handle)
+        for point in sized:
+            point["results"] = {job[1]: collect(point["folder"], job) for job in LONG_JOBS + JOBS}
+        text = table(sized)
+        with open(os.path.join(OUT, "table.rst"), "w") as handle:
+            handle.write(text)
+        sys.stdout.write(text)
+        return
 
     with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
         prepared = list(pool.map(prepare, points))
