@@ -9,19 +9,25 @@
 .param stack_finger = 25
 .param stack_sd = 0.29
 
-* top device: 360 fingers of 25 / 0.5 um in one row
+* top device: 720 fingers of 25 / 0.5 um in two rows facing across the bias rail
+* It sees about 45% of the rail on its gate in a strike, so it is wide: 720 fingers put the
+* unpowered peak at 5.70 V at ss, 85 C on the whole clamp's schematic, where 360 gave 6.1 V
+* over this bottom device (bottom sweep, design notes). Its width costs no idle current.
 .param stack_top_l = 0.5
-.param stack_top_fingers = 360
-.param stack_top_rows = 1
+.param stack_top_fingers = 720
+.param stack_top_rows = 2
 
 * bottom device: it sets the idle current, so it is long
-.param stack_bottom_l = 0.8
-.param stack_bottom_fingers = 240
-.param stack_bottom_rows = 1
+* 400 fingers of 25 / 2.25 um in four rows: the least area in the bottom sweep that idles at
+* under half the kit's RC clamp at tt and ff_hot and keeps the unpowered peak under 6.0 V.
+* At 2.0 um it idles 35% more; at 2.5 um it idles 15% less but its driver and core grow.
+.param stack_bottom_l = 2.25
+.param stack_bottom_fingers = 400
+.param stack_bottom_rows = 4
 
-* status replica: a slice of the stack, the same finger and lengths
-.param stack_replica_top_fingers = 3
-.param stack_replica_bottom_fingers = 2
+* status replica: a slice of the stack, the same finger and lengths, an eightieth of each device
+.param stack_replica_top_fingers = 9
+.param stack_replica_bottom_fingers = 5
 
 * derived, for a bench that writes a stack device as one nf instance: junctions as drawn,
 * each 0.29 um stripe 25 um long, perimeters with the gate edge as Magic reports them

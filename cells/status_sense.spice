@@ -1,18 +1,30 @@
 * Replica-slice status sense with Schmitt trigger
 .subckt status_sense vdd vss vccd gate bias status
 
-* replica slice, a hundred-and-twentieth of the stack
-* Three 25/0.5 top fingers over two 25/0.8 bottom ones, drawn as the stack's rows, so the current
-* scales with finger count alone. One instance a finger, as extracted, so each draws its own mismatch.
+* replica slice, an eightieth of a stack of 720 top and 400 bottom fingers
+* Nine top fingers over five bottom ones, with the stack's own finger and lengths, drawn as the
+* stack's rows, so the current scales with finger count alone. The benches take the ratio from
+* cells/stack_sizes.spice. One instance a finger, as extracted, so each draws its own mismatch.
 * Junction areas here and below are the drawn ones, shared stripes split between their fingers.
 xmt1 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=7.25 as=3.625 pd=50.58 ps=25.29
 xmt2 mid bias sense vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
-xmt3 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
-xmb1 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.8 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
-xmb2 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.8 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmt3 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmt4 mid bias sense vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmt5 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmt6 mid bias sense vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmt7 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmt8 mid bias sense vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmt9 sense bias mid vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmb1 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.25 nf=1 ad=3.625 as=7.25 pd=25.29 ps=50.58
+xmb2 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.25 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmb3 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.25 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmb4 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.25 nf=1 ad=3.625 as=3.625 pd=25.29 ps=25.29
+xmb5 mid gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=2.25 nf=1 ad=7.25 as=3.625 pd=50.58 ps=25.29
 
-* replica load, five 2/14.5 segments in parallel, about 2.9 kOhm
-* 3.3 V less the 1.07 V falling threshold over 2.9 kOhm is 750 uA, or 90 mA of stack.
+* replica load, seven 2/14.5 segments in parallel, about 2.1 kOhm
+* 3.3 V less the 1.07 V falling threshold over 2.1 kOhm is 1.07 mA, or 86 mA of stack at 80 to 1.
+* Seven segments trip at 84 mA of stack at tt, 100 mA at ss_cold and 74 mA at ff_hot (signoff run
+* of status_sense, extracted, over 400 x 25 / 2.25 um); eight would trip near 99 mA at tt.
 * Each segment keeps the old 15 kOhm body, because a 2 um long body gave a false
 * operating point of tens of volts.
 xrload1 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
@@ -20,6 +32,8 @@ xrload2 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
 xrload3 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
 xrload4 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
 xrload5 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
+xrload6 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
+xrload7 vdd sense vss sky130_fd_pr__res_xhigh_po w=2 l=14.5
 
 * Schmitt trigger on the replica drain
 * unit devices put the thresholds near 1.07 V and 2.08 V at a 3.3 V rail, steady over process

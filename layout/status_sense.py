@@ -1,33 +1,44 @@
 # Draws status_sense into build/gds/status_sense.gds and its picture into doc/
+import re
+
 import klayout.db as db
 
 from shunt_core import FINGER, SD, STACK, stripe, gate
 from sky130 import (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, NPC,
-                    HVI, HVNTM, URPM, HEAD, Cell, area, snap, new_layout, write, tap_ring, xhigh_po)
+                    HVI, HVNTM, URPM, HEAD, ROOT, Cell, area, snap, new_layout, write, tap_ring, xhigh_po)
 
 # Currents and wires
-# The replica carries at most 2 mA (a 6 V strike across the 2.9 kOhm load), and the rest
+# The replica carries at most 2.9 mA (a 6 V strike across the 2.1 kOhm load), and the rest
 # carries tens of microamps, so no wire here needs sizing. The longest path, the load to the
-# replica drain along the 1 um sense strap (19 um of met1), is 2.4 Ohm against 2.9 kOhm.
+# replica drain along the 1 um sense strap (29 um of met1), is 3.7 Ohm against 2.1 kOhm.
 
 # replica slice
-# The stack's own fingers, stripes and strap scheme, three top fingers over two bottom ones.
+# The stack's own fingers, stripes and strap scheme, in the counts of the sizes file.
 TOP_FINGERS, TOP_L = STACK["replica_top_fingers"], STACK["top_l"]
 BOTTOM_FINGERS, BOTTOM_L = STACK["replica_bottom_fingers"], STACK["bottom_l"]
 MID_ZONE = 2.9
 RAIL = 1.2
 
+
+def load_segments():
+    """Count, width and length of the replica load's segments, as the schematic lists them."""
+    with open(ROOT / "cells" / "status_sense.spice") as handle:
+        segments = re.findall(r"^xrload\d+ .* w=([\d.]+) l=([\d.]+)", handle.read(), re.M)
+    if len(set(segments)) != 1:
+        raise ValueError("cells/status_sense.spice: the load segments differ or are missing")
+    width, length = segments[0]
+    return len(segments), float(width), float(length)
+
+
 # replica load
-LOAD_SEGMENTS, LOAD_W, LOAD_L, LOAD_PITCH = 5, 2.0, 14.5, 3.0
+LOAD_SEGMENTS, LOAD_W, LOAD_L = load_segments()
+LOAD_PITCH = 3.0
 
 # logic
 # Stripes are 0.4 um so that a gate's contact stub fits between the source and drain stubs.
 STRIPE = 0.4
 TRACK_PITCH, TRACK_W = 0.6, 0.32
 RING = 0.41
-RING_RIGHT = 22.71
-STATUS_X = 19.0
-VSS_X = RING_RIGHT - RING / 2           # vss tracks drop onto the ring's right side here
 
 
 def replica_row(layout, name, fingers, length, first_role):
@@ -178,7 +189,7 @@ def main():
     # replica gate rails and the tap row between them
     bias_rail = (-0.16 - RAIL, -0.16)
     gate_rail = (-MID_ZONE + 0.16, -MID_ZONE + 0.16 + RAIL)
-    rail_end = 3.0
+    rail_end = top_length + 0.34
     cell.box(MET1, edge + 0.1, bias_rail[0], rail_end, bias_rail[1])
     cell.box(MET1, edge + 0.1, gate_rail[0], rail_end, gate_rail[1])
     cell.label(MET1, "bias", rail_end - 0.3, sum(bias_rail) / 2)
@@ -193,7 +204,7 @@ def main():
     # replica straps
     # sense on met1 above the top row and met2 over its upper half, mid on met2 over both
     # inner halves, vss on met1 into the ring below and met2 over the bottom row's lower half.
-    sense_x = 3.2
+    sense_x = snap(top_length + 0.54)
     strap = (FINGER + 0.1, FINGER + 1.1)
     cell.box(MET2, 0, FINGER / 2 + 0.25, sense_x + 0.3, FINGER + 0.2)
     cell.box(MET2, edge, bottom_y + FINGER / 2 + 0.25, top_length, FINGER / 2 - 0.25)
@@ -201,9 +212,9 @@ def main():
     cell.label(MET2, "mid", top_length / 2, tap_centre)
 
     # load
-    # Five segments side by side in one orientation; the heads at the top join the sense strap
-    # and those at the bottom the vdd strap.
-    load_x = 4.5
+    # The segments stand side by side in one orientation; the heads at the top join the sense
+    # strap and those at the bottom the vdd strap.
+    load_x = sense_x + 1.3
     load_top = FINGER + 0.5
     load_bottom = load_top - 2 * HEAD - LOAD_L
     for n in range(LOAD_SEGMENTS):
@@ -213,16 +224,23 @@ def main():
         cell.box(layer, load_x - 0.2, load_bottom - 0.2, load_right + 0.2, load_top + 0.2)
     cell.box(MET1, 0, strap[0], load_right, strap[1])
     cell.label(MET1, "sense", sense_x, sum(strap) / 2)
-    vdd_x = 3.95
+    vdd_x = sense_x + 0.75
     vdd_strap = (load_bottom + 0.3, load_bottom + 1.8)
     cell.box(MET1, vdd_x - 0.15, vdd_strap[0], load_right, vdd_strap[1])
     cell.label(MET1, "vdd", load_right - 1.0, sum(vdd_strap) / 2)
 
+    # logic columns, right of the sense column
+    idle_x = sense_x + 1.35
+    row_x = sense_x + 2.0
+    status_x = sense_x + 15.8
+
+    # The ring clears the logic's vss tracks and the load, whichever reaches further.
+    ring_right = max(sense_x + 19.51, snap(load_right + 0.84 + RING))
+    vss_x = ring_right - RING / 2
+
     # Schmitt trigger and rail inverter
     # NMOS n2, n1, ni in one strip and n3 alone, PMOS pi, p1, p2 in one strip and p3 alone,
     # all in one row with the vdd well on the right.
-    idle_x = 4.55
-    row_x = 5.2
     row_a = vdd_strap[0] - 2.0 - 1.0
     stubs = []
     tap_column(cell, row_x, row_a, 1.0, PSDM, "vss", stubs)
@@ -243,7 +261,7 @@ def main():
     implants(cell, strips)
     for strip in strips:
         stubs += strip.stubs
-    reach = {"vdd": vdd_x, "idle": idle_x, "sense": sense_x, "vss": VSS_X}
+    reach = {"vdd": vdd_x, "idle": idle_x, "sense": sense_x, "vss": vss_x}
     centres_a, bottom_a = channel(cell, stubs, row_a - 0.7, reach)
 
     # rail-absent detector and output NOR
@@ -265,7 +283,7 @@ def main():
     implants(cell, strips)
     for strip in strips:
         stubs += strip.stubs
-    reach = {"vdd": vdd_x, "idle": idle_x, "vss": VSS_X, "vccd": 19.0, "status": STATUS_X}
+    reach = {"vdd": vdd_x, "idle": idle_x, "vss": vss_x, "vccd": status_x, "status": status_x}
     # status keeps a vss track between it and absent or vccd, whose rise would couple into it
     # while vccd comes up on a dead rail.
     order = ["vccd", "vdd", "idle", "absent", "vss", "status"]
@@ -277,15 +295,15 @@ def main():
     row_c = bottom_b - 2.5
     strip = Strip(cell, row_x + 1.0, row_c, 2.0, ["vss", ("status", 2.0), "vss"], "n")
     implants(cell, [strip])
-    centres_c, _ = channel(cell, strip.stubs, row_c - 0.7, {"vss": VSS_X, "status": STATUS_X})
-    cell.box(MET1, STATUS_X - 0.15, centres_c["status"] - 0.16, STATUS_X + 0.15, centres_b["status"] + 0.16)
+    centres_c, _ = channel(cell, strip.stubs, row_c - 0.7, {"vss": vss_x, "status": status_x})
+    cell.box(MET1, status_x - 0.15, centres_c["status"] - 0.16, status_x + 0.15, centres_b["status"] + 0.16)
     for centre in (centres_b["status"], centres_c["status"]):
-        via_stack(cell, STATUS_X, centre)
+        via_stack(cell, status_x, centre)
 
-    cell.label(MET2, "vccd", 18.5, centres_b["vccd"])
-    cell.label(MET2, "status", 18.5, centres_b["status"])
-    cell.label(MET2, "absent", (row_x + 19.0) / 2, centres_b["absent"])
-    cell.label(MET2, "conduct", (row_x + 19.0) / 2, centres_a["conduct"])
+    cell.label(MET2, "vccd", status_x - 0.5, centres_b["vccd"])
+    cell.label(MET2, "status", status_x - 0.5, centres_b["status"])
+    cell.label(MET2, "absent", (row_x + status_x) / 2, centres_b["absent"])
+    cell.label(MET2, "conduct", (row_x + status_x) / 2, centres_a["conduct"])
     cell.label(MET2, "idle", idle_x, centres_a["idle"])
 
     # links between the blocks
@@ -299,15 +317,15 @@ def main():
         via_stack(cell, idle_x, centre)
 
     # vss tap ring, with met1 over it, and the vss tracks into its right side
-    ring_box = db.DBox(left, bottom_y - 0.91, RING_RIGHT, FINGER + 1.75)
+    ring_box = db.DBox(left, bottom_y - 0.91, ring_right, FINGER + 1.75)
     tap_ring(cell, ring_box, RING)
     for centre in (centres_a["vss"], centres_b["vss"], centres_c["vss"]):
-        cell.box(VIA, VSS_X - 0.075, centre - 0.075, VSS_X + 0.075, centre + 0.075)
+        cell.box(VIA, vss_x - 0.075, centre - 0.075, vss_x + 0.075, centre + 0.075)
     cell.box(MET1, edge, bottom_y - 0.91, ring_box.right, bottom_y - 0.3)
-    cell.label(MET1, "vss", 10.0, bottom_y - 0.6)
+    cell.label(MET1, "vss", snap((edge + ring_box.right) / 2), bottom_y - 0.6)
     cell.box(HVI, ring_box.left, ring_box.bottom, ring_box.right, ring_box.top)
 
-    write(layout, cell, "status_sense", (800, 1600))
+    write(layout, cell, "status_sense", (1000, 1600))
 
 
 if __name__ == "__main__":

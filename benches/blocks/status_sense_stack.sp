@@ -1,5 +1,6 @@
 Status sense trip against the full stack in test mode
 .include $ROOT/cells/shunt.spice
+.include $ROOT/cells/stack_sizes.spice
 
 * tester rail, as in the selftest bench
 vsupply supply 0 {vdd}
@@ -21,6 +22,7 @@ cload status 0 10f
 * as an overshoot of about 0.13 V above vccd.
 .option gmin=1e-15 method=gear
 .csparam logic_v={vlogic}
+.csparam replica_ratio={stack_bottom_fingers / stack_replica_bottom_fingers}
 
 .control
 save v(gate) v(bias) v(vdd) v(status) i(v.xshunt.vcore) i(vreplica)
@@ -29,7 +31,7 @@ tran 10n 26u 0 10n
 let logic_half = logic_v/2
 let stack_ma = 1e3*i(v.xshunt.vcore)
 * the status sense's rail current, scaled by the replica's share of the stack
-let replica_ma = 120e3*i(vreplica)
+let replica_ma = 1e3*replica_ratio*i(vreplica)
 meas tran m_test_stack avg stack_ma from=13u to=15u
 meas tran m_test_bias avg v(bias) from=13u to=15u
 meas tran m_test_rail avg v(vdd) from=13u to=15u

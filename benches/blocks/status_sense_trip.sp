@@ -1,4 +1,5 @@
 Status sense trip point on slow gate and bias ramps
+.include $ROOT/cells/stack_sizes.spice
 
 vrail rail 0 {vdd}
 rrail rail vdd 10
@@ -29,16 +30,19 @@ cload_bias status_bias 0 10f
 .option gmin=1e-15
 .csparam rail_v={vdd}
 .csparam logic_v={vlogic}
+.csparam replica_ratio={stack_bottom_fingers / stack_replica_bottom_fingers}
 
 .control
 * The replica's current is read as the cell's rail current, which also holds the Schmitt
-* trigger's crossover current at the trip (about 2% at tt, 6% at ff_hot), since device
-* probes do not survive extraction. The replica is a hundred-and-twentieth of the stack.
+* trigger's crossover current at the trip, since device probes do not survive extraction.
+* A schematic run of this deck with a probe on the load put the crossover at 1.4% at tt and
+* 2.8% at ff_hot (3.3 V, seven load segments). The current is scaled up by the stack's bottom
+* fingers over the replica's.
 save v(status_gate) v(status_bias) v(bias_ramp) i(vcell_gate) i(vcell_bias)
 tran 10n 40u
 let logic_mid = logic_v/2
-let stack_gate = 120e3*i(vcell_gate)
-let stack_bias = 120e3*i(vcell_bias)
+let stack_gate = 1e3*replica_ratio*i(vcell_gate)
+let stack_bias = 1e3*replica_ratio*i(vcell_bias)
 let bias_pct = 100*v(bias_ramp)/rail_v
 meas tran stack_trip_ma find stack_gate when v(status_gate)=$&logic_mid rise=1
 meas tran stack_release_ma find stack_gate when v(status_gate)=$&logic_mid fall=1
