@@ -81,9 +81,19 @@ schematic: rtl layout
 	signoff sim $(CORE_CONFIG) core_bias --schematic --out build/signoff/shunt_core_schematic
 
 # doc/datasheet_table.rst and doc/plots/ from the run folders of `make test` and `make schematic`;
-# matplotlib is Debian's python3-matplotlib, so this runs the system Python
+# without the system's matplotlib, it is installed from PyPI into a venv under build/
+DATASHEET_VENV := build/venv_datasheet
 datasheet:
-	/usr/bin/python3 doc/datasheet.py
+	set -e; \
+	if /usr/bin/python3 -c 'import matplotlib' 2>/dev/null; then \
+		python=/usr/bin/python3; \
+	else \
+		python=$(DATASHEET_VENV)/bin/python; \
+		test -x $$python || /usr/bin/python3 -m venv $(DATASHEET_VENV); \
+		$$python -c 'import matplotlib' 2>/dev/null || $$python -m pip install --quiet matplotlib; \
+		$$python -c 'import matplotlib' || { echo "datasheet: no matplotlib in $(DATASHEET_VENV)" >&2; exit 1; }; \
+	fi; \
+	$$python doc/datasheet.py
 
 # routed sequencer in build/flow, about 90 s
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -227,23 +227,56 @@ def pyplot():
     return plt
 
 
+def place_label(where):
+    """A run's place as a reader says it: 'ss_cold temp=85' is 'ss_cold, 85 C'."""
+    corner, settings, _ = parse_where(where)
+    parts = [corner]
+    if "temp" in settings:
+        parts.append(f"{settings['temp']:g} C")
+    if "vdd" in settings:
+        parts.append(f"{settings['vdd']:g} V")
+    return ", ".join(parts)
+
+
+def highest(wave, name):
+    """Time and value of a waveform's highest sample."""
+    if name not in wave:
+        raise DatasheetError(f"no {name} in the waveform")
+    values = wave[name]
+    index = max(range(len(values)), key=values.__getitem__)
+    return wave["time"][index], values[index]
+
+
 def plot_strike(run, values, limit_v, output):
     plt = pyplot()
-    worst_where = max(values["strike_peak"], key=lambda entry: entry[1])[0]
-    cases = [("tt", "tt, 27 C"), (folder_of(worst_where), worst_where.replace(" temp=", ", ") + " C")]
+    worst_where, worst_v = max(values["strike_peak"], key=lambda entry: entry[1])
+    cases = [("tt", "tt, 27 C"), (folder_of(worst_where), place_label(worst_where))]
     figure, (early, late) = plt.subplots(1, 2, figsize=(8, 3.2))
+    drawn = []
     for folder, label in cases:
         wave = read_columns(os.path.join(run, "spec", "strike", folder, "strike_wave.txt"))
         time_ns = [t * 1e9 for t in wave["time"]]
-        early.plot(time_ns, wave["v(vdd)"], label=label)
+        early_line, = early.plot(time_ns, wave["v(vdd)"], label=label)
+        drawn.append((wave, early_line))
         line, = late.plot([t / 1000 for t in time_ns], wave["v(vdd)"], label=f"rail, {label}")
         late.plot([t / 1000 for t in time_ns], wave["v(xdut.gate)"], linestyle=":",
                   color=line.get_color(), label=f"gate, {label}")
+
+    # worst peak of the row, placed on its own waveform
+    wave, early_line = drawn[-1]
+    peak_s, peak_v = highest(wave, "v(vdd)")
+    if abs(peak_v - worst_v) > 0.01:
+        raise DatasheetError(f"strike at {worst_where}: the waveform peaks at {peak_v:.3f} V, "
+                             f"the strike_peak row at {worst_v:.3f} V")
+    early.plot([peak_s * 1e9], [peak_v], marker="v", color=early_line.get_color(), markersize=6)
+    early.annotate(f"peak {worst_v:.2f} V ({place_label(worst_where)})", (peak_s * 1e9, peak_v),
+                   xytext=(8, 2), textcoords="offset points", fontsize=8)
+
     early.set_xlim(0, 60)
     early.set_xlabel("time (ns)")
     early.set_ylabel("rail (V)")
     early.axhline(limit_v, color="grey", linestyle="--", linewidth=0.8)
-    early.legend(fontsize=8)
+    early.legend(fontsize=8, loc="lower right")
     late.set_xlabel("time (us)")
     late.set_ylabel("rail and bottom gate (V)")
     late.legend(fontsize=7)
@@ -256,23 +289,63 @@ def plot_strike(run, values, limit_v, output):
     plt.close(figure)
 
 
-def plot_leakage(values, output):
+def corner_points(row, entries, corner):
+    """(temperature, value) of a row's entries at one corner, coolest first."""
+    points = []
+    for where, value in entries:
+        name, settings, _ = parse_where(where)
+        if name == corner:
+            points.append((settings["temp"], value))
+    if not points:
+        raise DatasheetError(f"{row} has no entry at {corner}")
+    return sorted(points)
+
+
+def kit_points(run, entries, corner):
+    """(temperature, kit_na) of the kit_idle runs of idle_vs_kit_range at one corner, coolest first."""
+    points = []
+    for where, _ in entries:
+        name, settings, _ = parse_where(where)
+        if name != corner:
+            continue
+        log = os.path.join(run, "spec", "kit_idle", folder_of(where), "post.log")
+        figures = run_figures(log)
+        if "kit_na" not in figures:
+            raise DatasheetError(f"{log}: no kit_na")
+        points.append((settings["temp"], figures["kit_na"]))
+    if not points:
+        raise DatasheetError(f"idle_vs_kit_range has no entry at {corner}")
+    return sorted(points)
+
+
+def plot_leakage(run, values, output):
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    for row in ("leak_range", "idle_vs_kit_range"):
+        if row not in values:
+            raise DatasheetError(f"no {row} in the sign-off run")
+    figure, axis = plt.subplots(figsize=(5, 3.8))
     for corner in CORNERS:
-        points = []
-        for where, value in values["leak_range"]:
-            name, settings, _ = parse_where(where)
-            if name == corner:
-                points.append((settings["temp"], value))
-        if not points:
-            raise DatasheetError(f"leak_range has no entry at {corner}")
-        points.sort()
-        axis.semilogy([p[0] for p in points], [p[1] for p in points], marker="o", label=corner)
+        ours = corner_points("leak_range", values["leak_range"], corner)
+        kit = kit_points(run, values["idle_vs_kit_range"], corner)
+        if [temp for temp, _ in kit] != [temp for temp, _ in ours]:
+            raise DatasheetError(f"{corner}: kit_idle ran at {[temp for temp, _ in kit]} C, "
+                                 f"leak_range at {[temp for temp, _ in ours]} C")
+
+        # a log axis drops a current of zero or below without a word
+        for label, points in (("leak_range", ours), ("kit_idle", kit)):
+            for temp, current in points:
+                if current <= 0:
+                    raise DatasheetError(f"{label} at {corner}, {temp:g} C: {current:g} nA "
+                                         f"cannot be drawn on a log axis")
+
+        line, = axis.semilogy([p[0] for p in ours], [p[1] for p in ours], marker="o",
+                              label=f"{corner}, this clamp")
+        axis.semilogy([p[0] for p in kit], [p[1] for p in kit], marker="s", linestyle="--",
+                      markerfacecolor="none", color=line.get_color(), label=f"{corner}, kit RC clamp")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("rail current at 3.6 V (nA)")
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.2))
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
@@ -451,7 +524,7 @@ def main(argv):
         write_table(args, os.path.join(args.out, "datasheet_table.rst"))
         plot_strike(args.extracted, values, read_rows(ROW_FILES)["strike_peak"]["max"],
                     os.path.join(plots, "strike.png"))
-        plot_leakage(values, os.path.join(plots, "idle_current.png"))
+        plot_leakage(args.extracted, values, os.path.join(plots, "idle_current.png"))
         plot_bias(values, os.path.join(plots, "bias.png"))
         plot_selftest(args.extracted, os.path.join(plots, "selftest.png"))
     except DatasheetError as error:

@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -94,6 +95,65 @@ class Inputs(unittest.TestCase):
         path = self.write("time v(vdd)\n0 1\n1e-9\n")
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.read_columns(path)
+
+
+class PlotPoints(unittest.TestCase):
+    def run_folder(self, logs):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        for place, text in logs.items():
+            path = os.path.join(folder, "spec", "kit_idle", place)
+            os.makedirs(path)
+            with open(os.path.join(path, "post.log"), "w") as handle:
+                handle.write(text)
+        return folder
+
+    def test_corner_points_coolest_first(self):
+        entries = [("tt temp=85 vdd=3.6", 40.0), ("ff_hot temp=27 vdd=3.6", 9.0),
+                   ("tt temp=-20 vdd=3.6", 0.05), ("tt temp=27 vdd=3.6", 0.7)]
+        self.assertEqual(datasheet.corner_points("leak_range", entries, "tt"),
+                         [(-20.0, 0.05), (27.0, 0.7), (85.0, 40.0)])
+
+    def test_corner_points_missing_corner_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.corner_points("leak_range", [("tt temp=27 vdd=3.6", 0.7)], "ss_cold")
+
+    def test_kit_points_read_post_logs(self):
+        run = self.run_folder({
+            "tt_temp_27_vdd_3.6": "ours_na = 0.674696\nkit_na = 1.03157\nratio = 1.52894\n",
+            "tt_temp_-20_vdd_3.6": "ours_na = 0.01\nkit_na = 2.5e-06\nratio = 0.00025\n",
+            "ff_hot_temp_27_vdd_3.6": "kit_na = 30\n",
+        })
+        entries = [("tt temp=27 vdd=3.6", 1.52894), ("tt temp=-20 vdd=3.6", 0.00025),
+                   ("ff_hot temp=27 vdd=3.6", 3.0)]
+        self.assertEqual(datasheet.kit_points(run, entries, "tt"), [(-20.0, 2.5e-06), (27.0, 1.03157)])
+
+    def test_kit_points_without_kit_na_fail(self):
+        run = self.run_folder({"tt_temp_27_vdd_3.6": "ours_na = 0.674696\n"})
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.kit_points(run, [("tt temp=27 vdd=3.6", 1.5)], "tt")
+
+    def test_kit_points_without_run_fail(self):
+        run = self.run_folder({"tt_temp_27_vdd_3.6": "kit_na = 1.0\n"})
+        entries = [("tt temp=27 vdd=3.6", 1.5), ("tt temp=85 vdd=3.6", 3.0)]
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.kit_points(run, entries, "tt")
+
+    def test_kit_points_missing_corner_fails(self):
+        run = self.run_folder({"tt_temp_27_vdd_3.6": "kit_na = 1.0\n"})
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.kit_points(run, [("tt temp=27 vdd=3.6", 1.5)], "ff_hot")
+
+    def test_highest_sample(self):
+        wave = {"time": [0.0, 1e-9, 2e-9, 3e-9], "v(vdd)": [0.0, 5.8, 6.1, 5.9]}
+        self.assertEqual(datasheet.highest(wave, "v(vdd)"), (2e-9, 6.1))
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.highest(wave, "v(gate)")
+
+    def test_place_labels(self):
+        self.assertEqual(datasheet.place_label("ss_cold temp=85"), "ss_cold, 85 C")
+        self.assertEqual(datasheet.place_label("tt temp=-20.0 vdd=3.6"), "tt, -20 C, 3.6 V")
+        self.assertEqual(datasheet.place_label("tt"), "tt")
 
 
 if __name__ == "__main__":
