@@ -23,8 +23,12 @@ xmi rc inj_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.8 as=0.8 p
 
 * strike hold
 * on_n falls when the clamp fires and stays low while it is on, so hold_rc starts near vss and
-* climbs back to the rail through 3.25 MOhm. The hold ends when it passes the inverter threshold.
+* climbs back to the rail through 1.75 MOhm. The hold ends when it passes the inverter threshold.
 * On an unpowered rail on_n never rises, and hold_rc lags the rail from the start.
+* Seven segments end the hold while an unpowered strike's rail is still above 1 V at ff_hot,
+* 85 C (release at 1.41 us), where the 720-finger stack drains the rail fast and thirteen let it
+* fall below the detector's working range first. Six release at ss_cold while the strike still
+* carries 10 mA, and the clamp fires again.
 xch1 hold_rc on_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrh1 vdd h1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh2 h1 h2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
@@ -32,13 +36,7 @@ xrh3 h2 h3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh4 h3 h4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh5 h4 h5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 xrh6 h5 h6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh7 h6 h7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh8 h7 h8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh9 h8 h9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh10 h9 h10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh11 h10 h11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh12 h11 h12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
-xrh13 h12 hold_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
+xrh7 h6 hold_rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=34
 * node clamps, minimum and long to vss since it sits off with the rail across it
 xmhl hold_rc vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.168 as=0.084 pd=1.64 ps=0.82
 xmhh hold_rc vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.6 as=0.8 pd=8.8 ps=4.4

@@ -24,11 +24,13 @@ GAP = 0.7                                # between strips
 
 # resistors
 # One array of 0.35 x 34 um segments in one orientation, a dummy tied to vss at each end.
-# Each chain is (segments, left net, right net). The right end is always a head next to the
-# channel; the left end is too for an even count, and otherwise a far head, which only vdd and
-# vss can reach.
+# Each chain is (segments, left net, right net), or a run of dummies tied to vss where both nets
+# are None, which keeps the chains after it where their pads expect them. The right end is
+# always a head next to the channel; the left end is too for an even count, and otherwise a far
+# head, which only vdd and vss can reach.
 SEGMENT_W, SEGMENT_L, SEGMENT_PITCH = 0.35, 34.0, 1.5
-CHAINS = [(13, "vdd", "hold_rc"),        # xrh1 to xrh13
+CHAINS = [(7, "vdd", "hold_rc"),        # xrh1 to xrh7
+          (6, None, None),               # dummies where the hold chain was longer
           (6, "clear_n", "vdd"),         # xrq1 to xrq6
           (2, "vdd", "reserve"),         # xrv1, xrv2
           (2, "rc", "vss")]              # xr1, xr2
@@ -120,6 +122,11 @@ def main():
     first = 1
     for count, left_net, right_net in CHAINS:
         last = first + count - 1
+        if left_net is None:
+            for n in range(first, last + 1):
+                cell.box(MET1, xs[n], RING / 2, xs[n] + SEGMENT_W, array_top - 0.08)
+            first = last + 1
+            continue
         for n in range(first, last):
             side = "far" if (last - 1 - n) % 2 == 0 else "near"
             y1, y2 = (ARRAY_Y + 0.08, ARRAY_Y + 0.5) if side == "far" else (array_top - 0.5, array_top - 0.08)
