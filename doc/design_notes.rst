@@ -476,3 +476,132 @@ the ladder, driver, detector and status sense bring the clamp to 35.5 nA.
 The longer bottom device that keeps the idle current within budget has the
 weaker barrier lowering, which is why the ratio fell from 1.74 to 1.03. The
 row stays printed as missed.
+
+Driver lengths for idle current
+-------------------------------
+
+Once the bottom device grew to tens of picofarads of gate, a driver wide
+enough to charge it in time idled at several times the stack's own current,
+nearly all of it in the two devices that sit off with the whole rail across
+them: the stage-2 NMOS and the stage-3 PMOS. We first lengthened those two,
+since off current per micrometre falls fast with length (at ff, 85 C, 3.6 V,
+per 20 um: NMOS 756 pA at 0.5 um, 105 pA at 1 um, 42 pA at 2 um; PMOS 25.8 pA
+at 0.5 um, 5.3 pA at 0.6 um, 2.2 pA at 0.8 um). Drive falls as fast at ss,
+-20 C, 1.6 V (NMOS 610 uA at 1 um and 283 uA at 2 um; PMOS 241 uA at 0.5 um
+and 126 uA at 0.8 um), and the lost drive had to be won back in width, whose
+gate then loaded the stage before. Into a 480 x 25/2.5 um bottom device
+(driver_lag block bench at ss_cold, schematic, against the 3.0 ns row) the
+driver missed at every scale tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage-2 NMOS L
+     - Stage-3 PMOS L
+     - Lag (ns)
+   * - 2 um
+     - 0.8 um
+     - 4.89
+   * - 1.5 um
+     - 0.7 um
+     - 3.71
+   * - 2 um
+     - 0.5 um
+     - 3.3 to 3.6
+   * - 1 um
+     - 0.6 um
+     - 2.86 to 2.96, under 3.0 ns by too little to survive the layout
+
+A five-stage chain with the long devices reached 2.76 ns but idled 83 to
+134 nA at ff_hot. What worked was to keep the built lengths (1 um and 0.5 um)
+and put more of the gain in stage 1, whose PMOS leaks about a hundredth of
+the stage-2 NMOS per micrometre at tt. The driver is now twice a turn-on
+sizing of 300 um (stage-1 PMOS), 262.5 um at 1 um (stage-2 NMOS) and 3,000 um
+(stage-3 PMOS). Into the 400 x 25/2.25 um bottom device it gives 2.76 ns at
+ss_cold (signoff run of driver, extracted) and idles at 0.075 nA at tt,
+3.3 V, 27 C (idle_split bench, every drawn leaf extracted), both on the
+commit that sets these sizes. At 2.33 times it gave 2.66 ns and 0.090 nA, and
+a coin-cell strike 0.19 V higher on the schematic, because the wider stage 1
+loads ``det_n`` (see "Coin-cell strike peak before the gate is up").
+
+Hold pair share with the wider top device
+-----------------------------------------
+
+Doubling the top device to 720 fingers doubled its gate, which couples
+``bias`` down at the strike's edge, and the 18-over-18 hold pair then let
+``bias`` fall to 43.96% of the rail at ss_cold (bias_caps_share block bench,
+schematic), under the 45% row. Moving two units from below ``bias`` to above
+it (20 upper and 16 lower 28 x 28 um units, the same total area) restored
+48.2% on the schematic and gives a worst of 47.93% at ss_cold, -20 C
+extracted (signoff run of bias_caps on 739dae1). With only 360 top fingers
+the same pair gives 50.58%.
+
+Bottom device sweep
+-------------------
+
+The clamp idled above the kit's own RC clamp (1.14 nA against 0.94 nA at tt,
+63.6 against 80.1 nA at ff_hot), because the bottom device, which sets the
+rest current by subthreshold conduction, was only 0.8 um long. ``make
+bottom_sweep`` runs the whole clamp's schematic, written one instance a
+finger, over the bottom device's width and length, with the top device at
+720 fingers and the driver sized at each point as above. It was run on
+6e4eb01, and the table below is its ``table.rst``. Every figure is from the
+schematic. The area columns are the sweep's estimates, scaled from the drawn
+core and driver of the time; drawn, the chosen core is 322.39 x 216.0 um
+(69,636 um2) and its driver 152.31 x 101.91 um (15,522 um2). The strike runs
+of the sweep used the detector's old thirteen-segment hold, which did not
+release at tt and ff_hot (see "Strike hold outlasting the rail"), but each
+peak comes before the release.
+
+============================ ===== ============ ============== ========== ============== ============================ ====================== ====== ======== ======== ==========
+Bottom (top)                 Rows  Driver scale Lag ss_cold ns Idle tt nA Idle ff_hot nA Strike peak V, worst (where) Rail at 0.3 A V, worst Coin V Second V Core um2 Driver um2
+============================ ===== ============ ============== ========== ============== ============================ ====================== ====== ======== ======== ==========
+6,000 / 0.8 (9,000 / 0.5)    1 + 1 built        2.33           1.14       63.5           5.616 (ss_cold_85)           3.90                   6.18   6.26     30,137   8,909
+9,000 / 2 (18,000 / 0.5)     2 + 3 1.50         2.48           0.573      33.3           5.689 (ss_cold_85)           3.01                   6.27   6.38     59,789   13,837
+10,000 / 2 (18,000 / 0.5)    2 + 4 2.00         2.38           0.6        37             5.513 (ss_cold_85)           2.86                   6.33   6.41     62,995   18,270
+10,000 / 2.25 (18,000 / 0.5) 2 + 4 2.00         2.49           0.446      30.6           5.701 (ss_cold_85)           2.92                   6.33   6.41     66,495   18,318
+9,000 / 2.5 (18,000 / 0.5)   2 + 4 2.00         2.48           0.387      24.9           6.077 (ss_cold_85)           3.06                   6.33   6.42     66,089   18,318
+10,000 / 2.5 (18,000 / 0.5)  2 + 4 2.33         2.48           0.391      27.1           5.879 (ss_cold_85)           2.88                   6.36   6.43     69,995   21,336
+11,000 / 2.5 (18,000 / 0.5)  2 + 4 2.67         2.51           0.407      29.1           5.710 (ss_cold_85)           2.74                   6.38   6.43     73,901   24,323
+10,000 / 3 (18,000 / 0.5)    2 + 5 3.00         2.52           0.358      24.3           6.211 (ss_cold_85)           2.79                   6.41   6.45     76,995   27,262
+============================ ===== ============ ============== ========== ============== ============================ ====================== ====== ======== ======== ==========
+
+The chosen point is 400 fingers of 25/2.25 um in four rows under 720 top
+fingers in two rows. It is the least area whose idle current is at most half
+the kit clamp's at both points and whose unpowered peak stays under 6.0 V
+with margin. The drawn core is 322.39 x 216.0 um at both 2.25 and 2.5 um,
+because the top rows set its width, so a longer bottom device costs only
+driver area. We did not take 2.5 um because it lifts the unpowered peak by
+about 0.18 V on the schematic. The aim of a third of the kit clamp's idle
+current is not reached at tt. There the stack is no longer the main term:
+of 0.422 nA (idle_split at tt, 3.3 V, 27 C, every drawn leaf extracted) the
+ladder and stack carry 0.284 nA, the driver 0.075 nA and the detector
+0.048 nA. The ladder cannot be made weaker: it carries 1.41 pA at ss, 0 C,
+2.5 V (bias bench, schematic), against the 1 pA that it must carry there to
+stay a thousand times above the simulator's gmin currents.
+
+The wider top device is what buys back the peak that the longer bottom
+device costs. On the schematic at ss_cold, 85 C, with the old bottom device,
+540 top fingers gave 5.57 V against 5.94 V with 360, and with 480 x 25/2.5 um
+below, 720 fingers gave 5.84 V against 6.31 V with 360. Written one instance
+a finger, the schematic now reads like the extraction (5.936 V on the
+fingered schematic against 5.94 V extracted, strike at ss_cold, 85 C, on the
+old core).
+
+Strike hold outlasting the rail
+-------------------------------
+
+With 720 top fingers the stack drains an unpowered rail much faster once the
+strike's charge is spent. At ff_hot, 85 C the rail fell to 1.0 V by 1.2 us and
+to 0.58 V by 3 us, while ``hold_rc`` crossed the hold inverter's threshold
+only near 1.4 us. By then the detector's 0.42 um pull-up could no longer lift
+``det_n``, so the strike bench found no release and its runs at tt (27 and
+85 C) and at ff_hot (-20 and 85 C) were void. The clamp was not latched, since
+the rail simply bled away, but nothing showed that. The hold resistor is now
+seven segments (1.75 MOhm) in place of thirteen, with six dummies in the
+array so that the other chains keep their pads. Extracted, the strike now
+releases at every corner and temperature run, from 0.82 us (ss_cold, 85 C, at
+5.1 mA of strike current) to 1.59 us (ff_hot, -20 C), with three ``det_n``
+edges each. Six segments released at ss_cold while the strike still carried
+10 mA, and the clamp fired again (five edges). These are ``signoff sim`` runs
+of the strike bench on the commit that shortens the hold.
