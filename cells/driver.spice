@@ -6,9 +6,12 @@
 .subckt driver vdd vss det_n gate fire on_n
 
 * stage 1
-* The pull-up turns the clamp on. Most of the gain sits here, in a PMOS that leaks a hundredth
-* of stage 2's NMOS at tt: 600 um drives stage 2's 570 um2 of gate. The pull-down only releases it.
-xmp1 fire det_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=600 l=0.5 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
+* The pull-up turns the clamp on, with more of the gain here than in the first driver, since a
+* PMOS leaks a hundredth of stage 2's NMOS at tt. Its gate loads det_n, which the detector's 50 um
+* NMOS pulls down at a strike's edge, so it is 500 um and not the sweep's 600: the coin-cell strike
+* at ss_cold, 85 C peaks at 6.36 V against 6.43 V, for 0.02 ns of lag. The pull-down only
+* releases it.
+xmp1 fire det_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=75.4 as=75.4 pd=527.54 ps=527.54
 xmn1 fire det_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * stage 2

@@ -462,3 +462,86 @@ leaves were drawn.
        fault now draws and types the quarter-size units together, and its
        entry rebuilds the layout.
      - model_agreement; the fault upper_hold_caps_quarter
+
+Fifth round: a longer bottom device against the kit's own clamp
+---------------------------------------------------------------
+
+The clamp idled above the kit's RC clamp (``sky130_fd_io__top_hvclamp``),
+so the plan to lengthen the stack's bottom device was read before the
+resize. Findings DR31 to DR35 come from that reading. FR8 and FR9 came up
+while the chosen point was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR31
+     - serious
+     - The stack's schematic wrote each device as one nf instance, whose
+       single body network read the strike peak 0.34 V under the extracted
+       core, so a sweep on it would pick a core that misses 6.0 V drawn.
+     - ``cells/shunt_core.spice`` is typed out by ``cells/stack.py`` from
+       ``cells/stack_sizes.spice``, one instance a finger as drawn. On the
+       old core it gave 5.936 V against 5.94 V extracted (strike,
+       ss_cold, 85 C).
+     - strike_peak, powered_coin_peak and restrike_coin_peak on the
+       extracted leaves; the unit test that the generated core matches
+       the committed one
+   * - DR32
+     - serious
+     - A 90 pF gate cannot be up within 1 ns, so the turn-on time no
+       longer says what it protects.
+     - The strike bench prints the rail when the shunt first carries
+       0.3 A (``on_rail_v``), 2.6 to 3.1 V over the corners against the
+       5.5 V budget.
+     - strike bench, every corner and temperature
+   * - DR33
+     - serious
+     - Nine block benches and the GIDL bench kept their own stack devices,
+       several of the first cut's size, so the driver's lag and the pair's
+       share were judged on loads that no longer existed.
+     - Every bench that loads or copies the stack includes
+       ``cells/stack_sizes.spice``, and the replica is checked against it.
+       The driver was resized on the true 400 x 25/2.25 um load.
+     - driver_gate_lag (2.78 ns at ss_cold, extracted); bias_caps_share;
+       the unit test that no bench writes a stack device of its own
+   * - DR34
+     - serious
+     - A driver six times wider idles as much as the longer bottom device
+       saves.
+     - Lengthening the driver's two off devices missed the lag at every
+       scale ("Driver lengths for idle current" in the design notes). The
+       driver keeps its lengths and puts more gain in the stage-1 PMOS; it
+       idles 0.075 nA at tt.
+     - leak_typ, leak_hot, idle_vs_kit_typ and idle_vs_kit_hot
+   * - DR35
+     - serious
+     - The core and driver could outgrow the top, and the netlist CI time.
+     - ``make bottom_sweep`` counts both areas and the choice is the least
+       that meets the idle and peak budgets. Drawn, the core is 69,636 um2
+       and the driver 15,119 um2, with the hold pair over the core.
+     - the bottom sweep's table in the design notes; the CI time in the
+       issue's closing note
+   * - FR8
+     - serious
+     - With 720 top fingers an unpowered strike drained the rail below 1 V
+       before the thirteen-segment hold ended at tt and ff_hot, so the
+       detector never released and the strike runs were void.
+     - The hold is seven segments (1.75 MOhm); the strike releases at
+       0.82 to 1.59 us over the corners and temperatures.
+     - strike_peak, function_typ and strike_rc_low, whose runs are void
+       without a release
+   * - FR9
+     - serious
+     - With the wider top device the planted quarter-size upper hold half
+       no longer lifts the typical strike over 7.0 V (6.65 V at tt, 6.99 V
+       at ss_cold, 85 C), though it pulls ``bias`` to 27% of the rail.
+     - A whole-clamp row, strike_bias_share, holds the lowest bias share
+       during the strike to the pair's own 45%; the normal clamp gives
+       47.4 to 49.4%.
+     - strike_bias_share; the fault upper_hold_caps_quarter
