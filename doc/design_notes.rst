@@ -285,6 +285,17 @@ false point of tens of microamps. The extraction keeps the default tolerances
 with gmin at 1e-15 and rejects any point where ``rc``, ``bias`` or ``gate``
 lies outside the rails.
 
+With the 1,120-finger core the sweep found false points again at ss_cold
+even at those tolerances: at 1.6 V it read 3.5 mA, and from 2.0 or 2.3 V up
+``bias`` sat below ``vss`` with currents of tens of microamps that changed
+sign from step to step, whether the sweep ran up, down or in 0.1 V steps,
+and with gmin stepping forced. With gmin at 1e-14 the sweep is clean at
+every rail and both temperatures. That gmin adds some current of its own: at
+tt it reads 23 to 52 pA above 1e-15 (0.26 against 0.24 nA at 1.6 V), and at
+ss, -20 C, 1.6 V it reads 28 pA where the leak bench's 200 ms transient reads
+22 pA. So the extraction uses 1e-14 only below 0 C, where the idle current is
+tens of picoamps and no row reads the model's figure.
+
 Sequencer: release passed on one low sample
 -------------------------------------------
 
@@ -516,13 +527,12 @@ A five-stage chain with the long devices reached 2.76 ns but idled 83 to
 134 nA at ff_hot. What worked was to keep the built lengths (1 um and 0.5 um)
 and put more of the gain in stage 1, whose PMOS leaks about a hundredth of
 the stage-2 NMOS per micrometre at tt. The driver is now twice a turn-on
-sizing of 300 um (stage-1 PMOS), 262.5 um at 1 um (stage-2 NMOS) and 3,000 um
-(stage-3 PMOS). Into the 400 x 25/2.25 um bottom device it gives 2.76 ns at
-ss_cold (signoff run of driver, extracted) and idles at 0.075 nA at tt,
-3.3 V, 27 C (idle_split bench, every drawn leaf extracted), both on the
-commit that sets these sizes. At 2.33 times it gave 2.66 ns and 0.090 nA, and
-a coin-cell strike 0.19 V higher on the schematic, because the wider stage 1
-loads ``det_n`` (see "Coin-cell strike peak before the gate is up").
+sizing of 262.5 um at 1 um (stage-2 NMOS) and 3,000 um (stage-3 PMOS), with a
+500 um stage-1 PMOS. Into the 400 x 25/2.25 um bottom device it gives 2.78 ns
+at ss_cold (signoff run of driver on b542ce9, extracted). With a 600 um
+stage 1 it idled at 0.075 nA at tt, 3.3 V, 27 C (idle_split bench on
+fa2f4e5, every drawn leaf extracted), and at 2.33 times the sizing it gave
+2.66 ns and 0.090 nA.
 
 Hold pair share with the wider top device
 -----------------------------------------
@@ -605,3 +615,44 @@ releases at every corner and temperature run, from 0.82 us (ss_cold, 85 C, at
 edges each. Six segments released at ss_cold while the strike still carried
 10 mA, and the clamp fired again (five edges). These are ``signoff sim`` runs
 of the strike bench on the commit that shortens the hold.
+
+Coin-cell strike peak before the gate is up
+-------------------------------------------
+
+On a live 3.6 V rail fed through the coin cell's 20 Ohm and 5 nH, the strike
+peaks 1.5 to 1.8 ns after it lands, while the bottom gate is still rising
+(67% of the rail at 1.96 ns). Until the gate is up the rail's own capacitance
+takes the strike's charge, and the rail starts from 3.6 V rather than from
+zero, so this peak is the one that the 64.5 pF bottom gate costs. Extracted,
+at ss_cold, 85 C (powered bench, every drawn leaf extracted), it was 6.452 V
+with the driver at 2.33 times its turn-on sizing and 6.426 V at twice,
+against the review's window of 6.42 V (0.1 V over the 6.32 V of the old
+clamp). A wider driver made it worse, because each stage then loads the one
+before, and the first load is ``det_n``, which the detector's 50 um NMOS
+pulls down at the strike's edge. A short deck of the coin-cell case alone
+(gear integration, extracted leaves, the driver re-extracted at each size)
+gave 6.426, 6.360 and 6.327 V with the stage-1 PMOS at 600, 500 and 400 um.
+The driver now has 500 um there, and the powered bench gives 6.359 V on
+b542ce9, for 0.02 ns more lag (2.78 ns).
+
+The deck's figure depends on the integration method more than on the step.
+Under gear, as the powered bench runs, the default steps and a 0.05 ns
+limit agree within 0.01 V (6.426 and 6.416 V). Trapezoidal integration read
+6.336 V at the default steps and 6.435 V at 0.05 ns, so a coarse
+trapezoidal run reads this peak about 0.09 V low.
+
+Model: release after the rail climbs again
+------------------------------------------
+
+With the seven-segment hold the clamp lets go at ss while the strike still
+feeds a few milliamps, so the released rail climbs again, and in the model's
+extraction deck at ss_cold it rose to 5.8 V by 1.8 us, above the strike's own
+peak. The extraction looked for the hold's fall after the run's highest rail
+and found none. It now looks after the strike's first peak. The driver's fit
+also ran off its grid, since the 64.5 pF gate puts the driver's start 0.45 to
+0.5 ns after the detector fires, against a grid that ended at 0.5 ns, so the
+grid now reaches 1 ns. In the model bench at ss_cold (``signoff sim`` on the
+commit that makes these changes) the transistors' highest rail is that
+climb, 5.13 V at 1.29 us, which the model does not follow, and the peak
+error of 0.197 V there is mostly that difference. At tt and ff_hot the
+error is 0.051 and 0.049 V.

@@ -122,8 +122,10 @@ def hold_end(times, rail, hold):
     The strike has drained the rail to 0.5 to 1 V by then, and at ff_hot the
     driver can no longer pull the gate down, so the hold node marks the release.
     """
-    peak = max(range(len(times)), key=lambda k: rail[k])
-    return crossing(times, ratio(hold, rail), 0.5, rising=False, after=times[peak])
+    # The strike's own peak, not the run's highest rail: at ss the hold ends while the
+    # strike still feeds a few milliamps, and the released rail climbs again.
+    peak, _ = first_maximum(times, rail, 0.5)
+    return crossing(times, ratio(hold, rail), 0.5, rising=False, after=peak)
 
 
 def ratio(values, references, floor=1e-3):
@@ -334,7 +336,9 @@ def fit_driver(times, rail, gate, fire, table, gate_cap, spacing=5e-12):
         return sum((a - b) ** 2 for a, b in zip(model, gate_samples))
 
     # coarse grid, then a finer one around its best point, which must lie inside
-    delays = [k * 12.5e-12 for k in range(41)]
+    # up to 1 ns: the driver into the 64.5 pF gate of 400 x 25/2.25 um starts 0.45 to 0.5 ns
+    # after the detector fires
+    delays = [k * 12.5e-12 for k in range(81)]
     on_times = [10e-12 * 1.15 ** k for k in range(31)]
     best = min((error(delay, on_time), d, o) for d, delay in enumerate(delays)
                for o, on_time in enumerate(on_times))
@@ -437,7 +441,12 @@ def detector_statics(corner):
 
 def idle_fit(corner):
     second = corner.temp + 30 if corner.temp + 30 <= 85 else corner.temp - 30
-    corner.run("idle.sp", TEMP2=f"{second:g}")
+    # Below 0 C the DC sweep of the 1,120-finger clamp finds false points with gmin at 1e-15
+    # (bias below vss, tens of microamps from step to step), so it runs at 1e-14 there, which
+    # reads about 28 pA at ss, -20 C, 1.6 V where the leak bench's transient reads 22 pA. At tt
+    # 1e-14 would add 23 to 52 pA to 0.24 to 0.65 nA, so warm corners keep 1e-15.
+    gmin = "1e-14" if corner.temp < 0 else "1e-15"
+    corner.run("idle.sp", TEMP2=f"{second:g}", GMIN=gmin)
     points = []
     for name, temp in (("idle_corner.txt", corner.temp), ("idle_second.txt", second)):
         data = corner.columns(name, "i(vground)", "i(vlogic)", "i(vrail)", "v(xdut.bias)",

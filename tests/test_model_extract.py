@@ -348,7 +348,7 @@ class Driver(unittest.TestCase):
                 self.assertAlmostEqual(fitted_on / on_time, 1, delta=0.1)
 
     def test_fit_at_the_edge_of_its_grid_fails(self):
-        times, rail, gate, fire, table = self.transistors(0.6e-9, 0.15e-9)
+        times, rail, gate, fire, table = self.transistors(1.2e-9, 0.15e-9)
         with self.assertRaises(extract.ExtractionError):
             extract.fit_driver(times, rail, gate, fire, table, 15e-12)
 
@@ -399,7 +399,7 @@ class Steps(unittest.TestCase):
     def test_idle_step(self):
         rails = self.write_idle(lambda rail, temp: -Fits.idle(rail, temp))
         values = extract.idle_fit(self.corner)
-        self.assertEqual(self.corner.decks, [("idle.sp", {"TEMP2": "57"})])
+        self.assertEqual(self.corner.decks, [("idle.sp", {"TEMP2": "57", "GMIN": "1e-15"})])
         self.assertAlmostEqual(values["idle_ref_a"] / 1e-9, 1, places=6)
         self.assertAlmostEqual(values["idle_volt_slope_v"], 5.0, places=4)
         self.assertAlmostEqual(values["idle_temp_slope_c"], 16.0, places=4)

@@ -21,7 +21,7 @@ cstatus status vss 10f
 
 xdut vdd vss vccd test rst_n clk start status esd_clamp
 
-.option gmin=1e-15
+.option gmin=@GMIN@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -104,6 +104,21 @@ The `baseline` bench builds a plain RC clamp from the same detector and driver w
 
 In the kit's models a g5v0d10v5 NMOS idles by subthreshold conduction, not GIDL, and that current falls only about 2.5 times from the full rail to the stack's drain voltage near 1 V. The ladder, driver and detector then add to the stack's own share. So the stack wins by 1.1 times at tt and 1.5 times at ff_hot here, far from the fivefold of the stretch row. In silicon, where GIDL dominates when warm, the gain should be larger, but no figure here shows that.
 
+### Block files
+
+Each block has one schematic, one drawing script, its block benches and its own sign-off configuration. The top, `cells/esd_clamp.spice`, with `cells/shunt.spice` around the stack, is not drawn yet and is judged by `signoff/esd_clamp.toml` with every drawn leaf extracted.
+
+| Block | Schematic | Layout script | Block benches | Sign-off configuration | Plot |
+|---|---|---|---|---|---|
+| rc_detect | `cells/rc_detect.spice` | `layout/rc_detect.py` | `benches/blocks/rc_detect.sp`, `rc_detect_ramp.sp`, `rc_detect_inject.sp`, `rc_detect_guard.sp` | `signoff/rc_detect.toml` | `doc/rc_detect_layout.png` |
+| driver | `cells/driver.spice` | `layout/driver.py` | `benches/blocks/driver.sp`, `driver_lag.sp`, `driver_release.sp`, `driver_strike.sp` | `signoff/driver.toml` | `doc/driver_layout.png` |
+| shunt_core | `cells/shunt_core.spice`, typed out by `cells/stack.py` from `cells/stack_sizes.spice` | `layout/shunt_core.py` | `benches/blocks/shunt_leak.sp`, `shunt_bias.sp`, `shunt_on.sp`; `benches/core_bias.sp` | `signoff/shunt_core.toml` | `doc/shunt_core_layout.png` |
+| ladder_wells | `cells/ladder_wells.spice` | none, schematic only (see below) | none | judged within `signoff/esd_clamp.toml` | none |
+| bias_caps | `cells/bias_caps.spice` | `layout/bias_caps.py` | `benches/blocks/bias_caps_share.sp`, `bias_caps_strike.sp` | `signoff/bias_caps.toml` | `doc/bias_caps_layout.png` |
+| level_shift | `cells/level_shift.spice` | `layout/level_shift.py` | `benches/blocks/level_shift.sp`, `level_shift_supply.sp`, `level_shift_pulldown.sp` | `signoff/level_shift.toml` | `doc/level_shift_layout.png` |
+| status_sense | `cells/status_sense.spice` | `layout/status_sense.py` | `benches/blocks/status_sense.sp`, `status_sense_trip.sp`, `status_sense_stack.sp`, `status_sense_dead_rail.sp` | `signoff/status_sense.toml` | `doc/status_sense_layout.png` |
+| clamp_selftest | `rtl/clamp_selftest.sv` | `flow/run_flow.sh` (the kit's OpenROAD flow) | `tb/clamp_selftest_tb.sv`, `tb/clamp_selftest_reset_tb.sv`, `tb/seqbench.py` | `signoff/esd_clamp.toml` (seq rows) | none |
+
 ### Drawn blocks and area
 
 Every leaf but the schematic-only `ladder_wells` is drawn by its own klayout.db script in `layout/`, which `make layout` runs into `build/gds/`. Layers, rule values and the drawing primitives that the scripts share are in `layout/sky130.py`. Each drawn leaf signs off alone in its own configuration of kind analog (KLayout and Magic DRC, netgen LVS, and its own row on its extracted netlist), and every whole-clamp row runs with all six drawn leaves extracted. Only the inter-block wire capacitors of `cells/esd_clamp.spice` are still estimates, until the top level is drawn.
