@@ -1,7 +1,7 @@
 esd_clamp datasheet
 ===================
 
-esd_clamp is a supply-pad ESD power clamp for SKY130 that holds a coin-cell rail of 1.6 to 3.6 V through a 2 kV human-body-model strike while it idles at about a nanoamp. It protects the rail whether the cell is in place or not, and a 1.8 V self-test sequencer lets a production tester fire it and see it conduct and let go.
+esd_clamp is a supply-pad ESD power clamp for SKY130 that holds a coin-cell rail of 1.6 to 3.6 V through a 2 kV human-body-model strike while it idles at under half a nanoamp at 27 C, less than half of what the kit's own RC clamp draws. It protects the rail whether the cell is in place or not, and a 1.8 V self-test sequencer lets a production tester fire it and see it conduct and let go.
 
 Function
 --------
@@ -105,7 +105,7 @@ On a live rail the held clamp pulls the rail below its supply, and the rail come
 Idle current and bias
 ---------------------
 
-The idle current is mostly the stack's subthreshold current, which rises about 25 times from 27 to 85 C. The bias node stays near half the rail over the whole coin-cell range.
+The idle current is the subthreshold current of the stack, the ladder, the driver and the detector, which rises 26 to 35 times from 27 to 85 C at tt. The plot carries the kit's own RC clamp, ``sky130_fd_io__top_hvclamp`` as the kit ships it (junction areas left at zero), beside this clamp at the same points (``kit_idle`` bench, same run). It idles about twice this clamp's current at 27 C and 2.6 times at 85 C at ff, and less than this clamp when cold, where its single 0.5 um device falls faster with temperature than this clamp's ladder, driver and detector. The bias node stays near half the rail over the whole coin-cell range.
 
 .. image:: plots/idle_current.png
 
@@ -123,7 +123,7 @@ On a 3.3 V tester rail at ss, -20 C the clamp carries about 0.32 A while ``test`
 Area
 ----
 
-The drawn shunt core is below, with its area in the last table above. The MIM hold pair is meant to sit over the core on met3 and met4, but at 28.5 pF a side it is larger than the core, so the top level is not yet floorplanned.
+The drawn shunt core is below, with its area in the last table above. The MIM hold pair, drawn as 294.8 x 169.2 um, fits wholly over the 322.39 x 216.0 um core on met3 and met4 with 4 um clear of each end, but the top level that places it there is not drawn yet.
 
 .. image:: shunt_core_layout.png
 
@@ -156,4 +156,4 @@ Every parameter comes from short block decks that ``model/extract_params.py`` ru
 
 These come from the ``model`` bench of the sign-off run named under the electrical table, against the extracted leaves.
 
-Two checks of the model against changes of the circuit were run on copies of the tree, at tt with the ``model`` bench, before the leaves other than the core were drawn. With the upper half of the hold pair at a quarter of its area (the planted fault that function_typ catches), the extracted ``bias`` share falls from 0.46 to 0.22 and the rail capacitance from 20.4 to 12.2 pF, and the model peaks at 7.27 V against the transistors' 7.28 V. With the driver's last pull-up drawn at 300 um instead of 3,000 um, the model peaks at 5.42 V against the transistors' 5.42 V, and its first edge is 4.79 V against 5.04 V.
+Two checks of the model against changes of the circuit were run on copies of the tree, at tt with the ``model`` bench, before the leaves other than the core were drawn. With the upper half of the hold pair at a quarter of its area (the planted fault, which strike_bias_share catches since the top device was widened), the extracted ``bias`` share falls from 0.46 to 0.22 and the rail capacitance from 20.4 to 12.2 pF, and the model peaks at 7.27 V against the transistors' 7.28 V. With the driver's last pull-up drawn at 300 um instead of 3,000 um, the model peaks at 5.42 V against the transistors' 5.42 V, and its first edge is 4.79 V against 5.04 V.

@@ -51,8 +51,10 @@ STRIP_GAP = 0.3
 # Fed from both ends, the far finger, in the middle, sees 0.9 Ohm and R C / 8 = 7 ps; fed
 # from the left alone it would be 27 ps. At 440 fingers of 2.5 um in five rows, a rail
 # between two rows carries 33 pF on 3.4 Ohm, 14 ps, and the spines (0.28 and 0.20 Ohm to the
-# last rail) bring the far finger of the last rail to 20 ps. At 400 fingers in four rows it
-# is 38 pF on 3.9 Ohm, 18 ps, and 25 ps through the spines, the left one being only 4 um wide.
+# last rail) bring the far finger of the last rail to 20 ps. At 400 fingers of 2.5 um in four
+# rows it is 38 pF on 3.9 Ohm, 18 ps, and 25 ps through the spines, the left one being only
+# 4 um wide. At the built 400 fingers of 2.25 um in four rows it is 34 pF on 3.9 Ohm, 16 ps,
+# and about 23 ps through the spines; the whole bottom gate is 64.5 pF in the model's fit.
 # The mid band and strips cover the rails on met2, so nothing can strap them from above, and
 # a tap row along each long side of every row keeps LU.2. A rail over 3 um wide must keep
 # 0.28 um from other met1 (m1.3ab), so it reaches each gate contact by a tab.
