@@ -25,9 +25,9 @@ xmp2 on_n fire vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=17.4 as=
 * The pull-up drives the bottom device's 22,500 um2 of gate (400 x 25 / 2.25 um) from 3,000 um2
 * of its own, a ratio of 7.5; 6,000 um is twice the 3,000 um that drove the old 4,800 um2, the
 * least scale in the bottom sweep holding the lag. A wider driver loads det_n and on_n more and
-* lifts the coin-cell strike's peak, which it sets before the gate is up. The pull-down is weak on purpose: gate then
-* falls over some 10 ns at release, after the re-fire guard in rc_detect has taken hold of rc;
-* it grows with the gate's area (20 um at 4,800 um2) to keep that time.
+* lifts the coin-cell strike's peak, which it sets before the gate is up. The pull-down is weak
+* on purpose: gate then falls over some 10 ns at release, after the re-fire guard in rc_detect has
+* taken hold of rc; it grows with the gate's area (20 um at 4,800 um2) to keep that time.
 xmp3 gate on_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6000 l=0.5 nf=300 ad=870 as=887.4 pd=6087 ps=6208.74
 xmn3 gate on_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
 
