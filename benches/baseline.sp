@@ -24,7 +24,10 @@ vsense pad struck 0
 xstruck struck 0 baseline_clamp
 
 .option gmin=1e-15
+* optran with a zero step switches ngspice's transient-op fallback off, so that an op that fails
+* stops the run with an error (at -20 C the fallback left nodes unsettled and lost .ic values)
 .control
+optran 1 1 1 0 1u 0
 save i(vbase) i(vclamp) i(v.xbase.vshunt) v(xbase.gate) v(xdut.gate)
 + v(struck) i(vsense) v(xstruck.xdetect.rc) i(v.xstruck.vshunt)
 

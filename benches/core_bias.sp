@@ -12,7 +12,10 @@ xwells vdd 0 gate bias ladder1 ladder2 ladder4 ladder5 ladder_wells
 
 * a small gmin, so that the simulator does not set the ladder
 .option gmin=1e-15
+* optran with a zero step switches ngspice's transient-op fallback off, so that an op that fails
+* stops the run with an error (at -20 C the fallback left nodes unsettled and lost .ic values)
 .control
+optran 1 1 1 0 1u 0
 op
 let bias_pct = 100 * v(bias) / v(vdd)
 echo "bias_pct = $&bias_pct"

@@ -18,7 +18,10 @@ xsingle single 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={stack_bottom_w} l={stack_bo
 + ad={stack_bottom_ad} as={stack_bottom_as} pd={stack_bottom_pd} ps={stack_bottom_ps}
 
 .option gmin=1e-15
+* optran with a zero step switches ngspice's transient-op fallback off, so that an op that fails
+* stops the run with an error (at -20 C the fallback left nodes unsettled and lost .ic values)
 .control
+optran 1 1 1 0 1u 0
 op
 let clamp_na = -1e9 * i(vsupply)
 let single_na = -1e9 * i(vsingle)

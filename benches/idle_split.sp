@@ -24,7 +24,10 @@ xshift vdd_ls 0 vccd test rst_n clk start inj_n level_shift
 xsense vdd_ss 0 vccd gate bias status status_sense
 
 .option gmin=1e-15
+* optran with a zero step switches ngspice's transient-op fallback off, so that an op that fails
+* stops the run with an error (at -20 C the fallback left nodes unsettled and lost .ic values)
 .control
+optran 1 1 1 0 1u 0
 op
 let detect_na = 1e9*i(vsense_detect)
 let driver_na = 1e9*i(vsense_driver)

@@ -33,7 +33,10 @@ rkit kit_supply kit 10
 xkit kit 0 0 sky130_fd_io__top_hvclamp
 
 .option gmin=1e-15 method=gear abstol=1e-15
+* optran with a zero step switches ngspice's transient-op fallback off, so that an op that fails
+* stops the run with an error (at -20 C the fallback left nodes unsettled and lost .ic values)
 .control
+optran 1 1 1 0 1u 0
 save i(vsupply) i(vkit) v(xkit.g_nclamp)
 
 * transient power-up; our bias node settles over tens of ms
@@ -51,16 +54,14 @@ echo "kit_tran_na = $&kit_tran_na"
 echo "ours_settle_pct = $&ours_settle_pct"
 echo "kit_settle_pct = $&kit_settle_pct"
 
-* operating point as the cross-check, and the kit's main device
-op
-let ours_op_na = -1e9 * i(vsupply)
-let kit_op_na = -1e9 * i(vkit)
-let kit_gate_v = v(xkit.g_nclamp)
+* No .op cross-check: at -20 C the op of the extracted clamp converged only with tolerances far
+* looser than abstol here, and then its idle current scattered by two times with the solver's
+* settings (tt, 3.6 V: 0.046 to 0.103 nA), so it could not check a 200 ms settled transient.
+* The kit's main device at the end of the run
+meas tran m_kit_gate find v(xkit.g_nclamp) at=200m
 let kit_vth_v = @m.xkit.xclamp_xtor.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let kit_main_na = 1e9 * @m.xkit.xclamp_xtor.msky130_fd_pr__nfet_g5v0d10v5[id]
-echo "ours_op_na = $&ours_op_na"
-echo "kit_op_na = $&kit_op_na"
-echo "kit_gate_v = $&kit_gate_v"
+echo "kit_gate_v = $&m_kit_gate"
 echo "kit_vth_v = $&kit_vth_v"
 echo "kit_main_na = $&kit_main_na"
 .endc

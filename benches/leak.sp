@@ -26,11 +26,17 @@ xstartbuf start 0 0 vccd vccd start_in sky130_fd_sc_hd__buf_1
 xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 .option gmin=1e-15 method=gear abstol=1e-15
+* optran with a zero step switches ngspice's transient-op fallback off, so that an op that fails
+* stops the run with an error (at -20 C the fallback left nodes unsettled and lost .ic values)
 .control
+optran 1 1 1 0 1u 0
 save v(vdd) i(vsupply) i(vlogic) v(xdut.bias) v(clk) v(rst_n) v(start)
 
-* logic supply up: transient power-up with long idle steps, then the operating point.
-* The bias node settles over tens of ms, so the run is 200 ms long.
+* logic supply up: transient power-up with long idle steps. The bias node settles over tens of
+* ms, so the run is 200 ms long, and settle_*_pct gives the change over its last 100 ms.
+* No .op cross-check: at -20 C the op of the extracted clamp converged only with tolerances far
+* looser than abstol here, and then its idle current scattered by two times with the solver's
+* settings (tt, 3.6 V: 0.046 to 0.103 nA), so it could not check a 200 ms settled transient.
 tran 1u 200m 0 2m
 meas tran m_tran_on find i(vsupply) at=200m
 meas tran m_early_on find i(vsupply) at=100m
@@ -51,9 +57,6 @@ echo "bias_pct = $&bias_pct"
 echo "open_clk_v = $&m_clk_max"
 echo "open_rst_v = $&m_rst_max"
 echo "open_start_v = $&m_start_max"
-op
-let op_on_na = -1e9 * i(vsupply)
-echo "leak_logic_on_op_na = $&op_on_na"
 
 * logic supply absent
 alterparam logic_on = 0
@@ -65,8 +68,5 @@ let tran_off_na = -1e9 * m_tran_off
 let settle_off_pct = 100 * abs(m_tran_off - m_early_off) / abs(m_tran_off)
 echo "leak_logic_off_tran_na = $&tran_off_na"
 echo "settle_logic_off_pct = $&settle_off_pct"
-op
-let op_off_na = -1e9 * i(vsupply)
-echo "leak_logic_off_op_na = $&op_off_na"
 .endc
 .end

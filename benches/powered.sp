@@ -11,8 +11,19 @@ powered: 2 kV HBM strike on a live rail, then the same strike on a coin cell and
 .csparam t_strike = {tstrike}
 
 .option gmin=1e-15 method=gear
+* At -20 C the stack's middle and the bias node are reached only through off devices and
+* junctions, and the op's stepping failed at some points; ngspice then fell back to its transient
+* op, which left them unsettled and lost .ic values. Where the op failed, the middle crept by
+* about 1 mV an iteration. The nodeset starts them near their op (the middle at 0.42 to 0.47 of
+* the rail and the bias at half of it in the converged runs at -20 C), vntol of 1 mV accepts the
+* middle's creep, and itl1 and itl2 allow 1000 iterations for the first try and 500 a step.
+* optran with a zero step switches the transient-op fallback off, so that an op that fails stops
+* the run with an error.
+.option itl1=1000 itl2=500 vntol=1e-3
+.nodeset v(xdut.xshunt.xcore.mid)={0.43*vdd} v(xdut.bias)={0.5*vdd}
 .control
-save v(vdd) v(xdut.gate) v(xdut.xdetect.rc) v(xdut.bias) i(vclamp)
+optran 1 1 1 0 1u 0
+save v(vdd) v(hv) v(xdut.gate) v(xdut.xdetect.rc) v(xdut.bias) i(vclamp)
 let t_end = t_strike + 100u
 let t_stop = t_strike + 102u
 let band = 0.05 * supply_v
@@ -22,6 +33,12 @@ let t_idle = t_strike - 0.1u
 * Steps stay at 5 ns or less. At 50 ns the integration pumped the coin cell's 5 nH into a false
 * ringing up to 13 V well after the release.
 tran 1n $&t_stop 0 5n
+* the strike must land from a charged HBM capacitor, or the run stops with an error
+meas tran m_hv_v find v(hv) at=$&t_idle
+if m_hv_v < 1990
+  echo "error: the HBM capacitor stood at $&m_hv_v V before the strike, not 2 kV"
+  quit 1
+end
 meas tran m_peak_v max v(vdd) from=$&t_strike to=$&t_stop
 meas tran m_low_v min v(vdd) from=$&t_strike to=$&t_stop
 meas tran m_rc_min min v(xdut.xdetect.rc)
@@ -60,6 +77,11 @@ alterparam rfeed = 20
 alterparam lfeed = 5n
 reset
 tran 1n $&t_stop 0 5n
+meas tran m_hv_v find v(hv) at=$&t_idle
+if m_hv_v < 1990
+  echo "error: the HBM capacitor stood at $&m_hv_v V before the strike, not 2 kV"
+  quit 1
+end
 meas tran m_coin_peak_v max v(vdd) from=$&t_strike to=$&t_stop
 meas tran m_coin_low_v min v(vdd) from=$&t_strike to=$&t_stop
 meas tran m_coin_rc_min min v(xdut.xdetect.rc)

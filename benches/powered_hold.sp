@@ -11,14 +11,24 @@ powered_hold: the hold through a 2 kV strike on a live rail, short run for misma
 .csparam t_strike = {tstrike}
 
 .option gmin=1e-15 method=gear
+* optran with a zero step switches ngspice's transient-op fallback off, so that an op that fails
+* stops the run with an error (at -20 C the fallback left nodes unsettled and lost .ic values)
 .control
-save v(vdd) v(xdut.gate) v(xdut.xdetect.rc)
+optran 1 1 1 0 1u 0
+save v(vdd) v(hv) v(xdut.gate) v(xdut.xdetect.rc)
 
 * the hold ends within about 3 us of the strike, and the rail is back within 5 us
 let t_stop = t_strike + 8u
 * A 2 ns maximum step, because at 5 ns one mismatch sample of the schematic stopped
 * with a time step too small at the release.
 tran 1n $&t_stop 0 2n
+* the strike must land from a charged HBM capacitor, or the run stops with an error
+let t_idle = t_strike - 0.1u
+meas tran m_hv_v find v(hv) at=$&t_idle
+if m_hv_v < 1990
+  echo "error: the HBM capacitor stood at $&m_hv_v V before the strike, not 2 kV"
+  quit 1
+end
 meas tran m_peak_v max v(vdd) from=$&t_strike to=$&t_stop
 meas tran m_low_v min v(vdd) from=$&t_strike to=$&t_stop
 let gate_share = v(xdut.gate) / supply_v

@@ -10,20 +10,32 @@ restrike_sweep: a second 2 kV HBM strike on a live rail, swept over its gap from
 
 .include $ROOT/benches/powered_network.spice
 
-* second HBM network, charged by .ic behind its own open switch like the first
+* second HBM network, held at 2 kV by the same charging source behind its own switch, which
+* opens with the first
+scharge2 charge hv2 charging 0 hbm_switch
 chbm2 hv2 0 100p
 shbm2 hv2 hbm2_r close2 0 hbm_switch
 vclose2 close2 0 pwl(0 0 {tsecond} 0 {tsecond + 1n} 1)
 rhbm2 hbm2_r hbm2_l 1.5k
 lhbm2 hbm2_l vdd 6.8u
-.ic v(hv2)=2000
 
 .csparam supply_v = {vdd}
 .csparam t_strike = {tstrike}
 
 .option gmin=1e-15 method=gear
+* At -20 C the stack's middle and the bias node are reached only through off devices and
+* junctions, and the op's stepping failed at some points; ngspice then fell back to its transient
+* op, which left them unsettled and lost .ic values. Where the op failed, the middle crept by
+* about 1 mV an iteration. The nodeset starts them near their op (the middle at 0.42 to 0.47 of
+* the rail and the bias at half of it in the converged runs at -20 C), vntol of 1 mV accepts the
+* middle's creep, and itl1 and itl2 allow 1000 iterations for the first try and 500 a step.
+* optran with a zero step switches the transient-op fallback off, so that an op that fails stops
+* the run with an error.
+.option itl1=1000 itl2=500 vntol=1e-3
+.nodeset v(xdut.xshunt.xcore.mid)={0.43*vdd} v(xdut.bias)={0.5*vdd}
 .control
-save v(vdd) v(xdut.gate) v(xdut.xdetect.clear) i(vclamp)
+optran 1 1 1 0 1u 0
+save v(vdd) v(hv) v(hv2) v(xdut.gate) v(xdut.xdetect.clear) i(vclamp)
 
 * Times are kept in control variables, because a vector made by let lives in the plot of the
 * run before and is gone once the next run starts.
@@ -32,10 +44,23 @@ set t_watch = "$&t_value"
 let t_value = t_strike + 8u
 set t_first_stop = "$&t_value"
 set t_first = "$&t_strike"
+let t_value = t_strike - 0.1u
+set t_idle = "$&t_value"
 set rail_v = "$&supply_v"
 
 * first strike alone: release and guard end
 tran 1n $t_first_stop 0 2n
+* the strike must land from a charged HBM capacitor, or the run stops with an error
+meas tran m_hv_v find v(hv) at=$t_idle
+if m_hv_v < 1990
+  echo "error: the HBM capacitor stood at $&m_hv_v V before the strike, not 2 kV"
+  quit 1
+end
+meas tran m_hv2_v find v(hv2) at=$t_idle
+if m_hv2_v < 1990
+  echo "error: the HBM capacitor stood at $&m_hv2_v V before the strike, not 2 kV"
+  quit 1
+end
 meas tran m_first_v max v(vdd) from=$t_first to=$t_first_stop
 let gate_share = v(xdut.gate) / $rail_v
 meas tran m_release_s when gate_share=0.45 fall=1 from=$t_watch
@@ -107,6 +132,11 @@ dowhile $pick > 0
     alterparam tsecond = $t_second
     reset
     tran 1n $t_stop 0 5n
+    meas tran m_hv2_v find v(hv2) at=$t_idle
+    if m_hv2_v < 1990
+      echo "error: the HBM capacitor stood at $&m_hv2_v V before the strike, not 2 kV"
+      quit 1
+    end
     meas tran m_second_v max v(vdd) from=$t_second to=$t_stop
     echo "gap_{$landing}_ns = $gap"
     echo "gap_{$landing}_peak_v = $&m_second_v"

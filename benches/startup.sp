@@ -10,7 +10,10 @@ cstatus status 0 10f
 xdut vdd 0 vccd test rst_n clk start status esd_clamp
 
 .option gmin=1e-15
+* optran with a zero step switches ngspice's transient-op fallback off, so that an op that fails
+* stops the run with an error (at -20 C the fallback left nodes unsettled and lost .ic values)
 .control
+optran 1 1 1 0 1u 0
 save v(vdd) v(xdut.bias) i(vsupply)
 tran 20n 120u 0 200n
 meas tran m_bias_v find v(xdut.bias) at=120u

@@ -656,3 +656,59 @@ commit that makes these changes) the transistors' highest rail is that
 climb, 5.13 V at 1.29 us, which the model does not follow, and the peak
 error of 0.197 V there is mostly that difference. At tt and ff_hot the
 error is 0.051 and 0.049 V.
+
+Operating point at -20 C: void strikes and an unsettled bias
+------------------------------------------------------------
+
+The clean-clone CI run on cb97ce3 met 27 of the esd_clamp configuration's 42
+rows, and every miss was at -20 C. At -20 C the stack's middle and the bias
+node are reached only through off devices and junctions (the bias node is near
+1e14 Ohm at ss_cold, 1.6 V), and the op's gmin and source stepping failed at
+some points. ngspice then fell back without an error to its transient op (10 us
+from zero), which left those nodes unsettled (bias 63% at ff_hot, 1.6 V) and
+lost every ``.ic``, so the HBM capacitor started at 20 to 200 V in place of
+2 kV. In that run 13 of 390 bias runs, 4 of 13 kit_idle runs, 4 of 16 leak
+runs, 5 of 12 powered runs and 9 of 24 restrike runs fell back, all at -20 C,
+counted by reading each run's log. The powered and restrike figures of those
+runs were void, the ones that met their rows as well (the coin-cell strike at
+ff_hot, -20 C, 1.6 V ran from 203 V).
+
+Fix. The HBM capacitors of the powered, second-strike and recovery benches
+are held at 2 kV by a charging source through a switch that opens 0.5 us
+before the strike, so that the op itself sets them, and each run stops with
+an error if the capacitor stands below 1990 V just before the strike. Every
+whole-clamp bench switches the transient-op fallback off (optran with a zero
+step), so that an op that fails stops the run. Where the op failed, the
+stack's middle crept by 0.1 to 1 mV an iteration at the end of source
+stepping, and the tolerances decided the rest:
+
+* The bias bench sets the middle and the bias node near their op by
+  ``.nodeset`` (0.43 and 0.5 of the rail), allows 1000 first and 500
+  stepping iterations, and accepts 0.1 mV of change (vntol). All 390 bias
+  runs converged (``signoff sim`` of the bias bench on the commit that makes
+  this change), where the default stepping had fallen back in 13.
+* The powered and second-strike benches do the same with 1 mV (vntol), and
+  each of their 12 ops at -20 C, through both feeds, converged in op-only
+  decks made from the powered runs at -20 C. At 0.1 mV the coin-cell op at
+  ss_cold, -20 C, 3.6 V failed.
+* The leak and kit_idle benches no longer run an ``.op`` cross-check of
+  their 200 ms transient, which starts from a dead rail. With their abstol
+  of 1 fA the op at -20 C failed at most points; with 1 pA and 1 mV it
+  converged at most, and then our idle current at tt, -20 C, 3.6 V read
+  0.046, 0.048, 0.060, 0.102 and 0.103 nA with the solver's settings, while
+  the kit's read 0.0208 to 0.0209 nA. Such an op cannot check the transient.
+* The other whole-clamp benches keep their options, under which none fell
+  back in that CI run, and only have the fallback switched off.
+
+Tried on the failing points and dropped, each run by ngspice on decks that
+``signoff sim`` wrote, with signoff's start-up file: spice3 gmin stepping in
+100 steps (failed at tt, -20 C, 1.6 and 2.0 V), KLU (failed 3 of 195 bias runs
+at -20 C), ``rshunt`` (1e15 Ohm a node pulled the bias node at ss_cold,
+-20 C, 1.6 V from 52% to 41%, and 1e14 Ohm to 30%), a temperature
+continuation (``dc temp`` from 27 C, which failed within a few steps), and a
+retry of other stepping in the deck (signoff fails a run whose log holds an
+aborted op, as it should). A first round of these trials ran ngspice without
+signoff's start-up file (no HSPICE compatibility) and gave other answers; only
+the rounds with it are counted here. The convergence is chaotic: each setting
+that failed somewhere converged at points where others failed, so the settings
+above rest on the points tried, and a point that fails stops CI.
