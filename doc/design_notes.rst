@@ -558,7 +558,9 @@ finger, over the bottom device's width and length, with the top device at
 6e4eb01, and the table below is its ``table.rst``. Every figure is from the
 schematic. The area columns are the sweep's estimates, scaled from the drawn
 core and driver of the time; drawn, the chosen core is 322.39 x 216.0 um
-(69,636 um2) and its driver 152.31 x 101.91 um (15,522 um2). The strike runs
+(69,636 um2) and its driver, with the stage-1 PMOS later cut from 600 to
+500 um ("Coin-cell strike peak before the gate is up"), 148.36 x 101.91 um
+(15,119 um2, ``make layout`` on b077ea1). The strike runs
 of the sweep used the detector's old thirteen-segment hold, which did not
 release at tt and ff_hot (see "Strike hold outlasting the rail"), but each
 peak comes before the release.
@@ -712,3 +714,40 @@ signoff's start-up file (no HSPICE compatibility) and gave other answers; only
 the rounds with it are counted here. The convergence is chaotic: each setting
 that failed somewhere converged at points where others failed, so the settings
 above rest on the points tried, and a point that fails stops CI.
+
+Stack middle still charging 100 us after a strike
+-------------------------------------------------
+
+The four no-latch rows (powered_no_latch, powered_coin_no_latch,
+restrike_no_latch and restrike_coin_no_latch) read the clamp's current
+100 us after a strike on a live rail, less twice its idle current before the
+strike, against 5 nA. In the clean-clone CI run on b077ea1 (every drawn leaf
+extracted) they read 4.39 to 5.13 nA at every corner and rail at -20 C, and
+miss at ss_cold, -20 C, 1.6 V: 5.106, 5.130, 5.059 and 5.018 nA. At 85 C the
+current 100 us after is under twice the idle current. The old stack (360 top
+fingers, 6,000/0.8 um below) gave at most 2.74 nA.
+
+Cause. While the clamp is held, the bottom device pulls the stack's middle
+near ``vss``. After the release the middle recharges only through the top
+device, whose gate sits at ``bias`` and whose source is the middle, and it
+does so in subthreshold. Its current is exponential in the source voltage
+with a slope of 1/Ut (the body is at ``vss``), so the middle rises as
+Ut ln(t) and draws I = Ut C/t, whatever the device's width, threshold or
+corner. At -20 C (Ut = 21.8 mV), 5 nA at 100 us means about 23 pF on the
+middle: the junctions and overlaps of 720 top and 400 bottom fingers, about
+twice the old stack's. The CI figures bear this out: at -20 C they lie
+within 0.7 nA of each other at every corner and rail, while the idle current
+there runs from 0.012 to 0.16 nA. It is not a latch. The current falls as
+1/t, and the middle comes to rest when that current meets the idle current,
+about Ut C / 16 pA = 30 ms after the strike at ss_cold, -20 C, 1.6 V. At 85 C
+the idle current is some 500 times larger, and the middle is at rest well
+within the 100 us.
+
+Not yet mended. A wider or longer top device does not change Ut C/t, and a
+smaller middle means a smaller stack. The remedy is to recharge the middle
+after the release: a device from ``bias`` or ``vdd`` to the middle, switched
+on for a few microseconds at the end of the hold and off during any strike,
+so that the middle starts near its rest point. It needs a device and a
+switch in the core and the driver, and their layout. Until then the four
+rows stay in ``signoff/pending`` with these figures, and no attempt at them
+is recorded yet.
