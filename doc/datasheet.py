@@ -16,6 +16,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # benches with no transistor netlist to swap for the schematic columns
 LOGIC_BENCHES = ("seqbench", "seqflow")
 # the configuration files whose rows the datasheet shows, the locked limits among them
+# the drawn leaves, each signed off alone in build/signoff/LEAF
+LEAVES = (("shunt_core", "stack, ladder, guard ring"), ("driver", "three stages"),
+          ("rc_detect", "detector, hold and re-fire guard"), ("bias_caps", "MIM hold pair"),
+          ("level_shift", "test injection and pull-downs"), ("status_sense", "replica and Schmitt trigger"))
 ROW_FILES = tuple(os.path.join(ROOT, "signoff", name) for name in
                   ("esd_clamp.limits.toml", "esd_clamp.toml", "shunt_core.limits.toml"))
 
@@ -471,32 +475,41 @@ def write_table(args, output):
                      f"     - {figures['baseline_na'] / figures['clamp_na']:.2f}")
     lines.append("")
 
-    with open(os.path.join(args.core, "report.json")) as handle:
-        import json
-        core_figures = json.load(handle).get("figures", {})
-    if "shunt_core.area_um2" not in core_figures:
-        raise DatasheetError("the core's sign-off report has no area")
+    # each drawn leaf signs off alone beside the whole clamp, in a folder of its name
+    import json
+    runs = os.path.dirname(os.path.abspath(args.extracted))
+    areas = []
+    for leaf, what in LEAVES:
+        report = os.path.join(runs, leaf, "report.json")
+        if not os.path.isfile(report):
+            raise DatasheetError(f"{report}: missing; run the sign-off first")
+        with open(report) as handle:
+            figures = json.load(handle).get("figures", {})
+        if f"{leaf}.area_um2" not in figures:
+            raise DatasheetError(f"{report}: no area")
+        areas.append((leaf, what, figures[f"{leaf}.area_um2"]))
     caps = mim_area(os.path.join(ROOT, "cells", "bias_caps.spice"))
     detector = mim_area(os.path.join(ROOT, "cells", "rc_detect.spice"))
-    lines.append("Area of the drawn core and of the capacitors still to be drawn:")
+    lines.append("Area of each drawn leaf, from its own sign-off in the same run, and the MIM area within two of them:")
     lines.append("")
     lines.append(".. list-table::")
     lines.append("   :header-rows: 1")
     lines.append("")
-    lines.append("   * - Area\n     - um2\n     - from")
-    lines.append(f"   * - shunt core (stack, ladder, wells, guard ring)\n"
-                 f"     - {core_figures['shunt_core.area_um2']:,.0f}\n     - drawn, shunt_core sign-off")
-    lines.append(f"   * - hold capacitor pair, MIM\n     - {caps:,.0f}\n     - schematic, bias_caps")
-    lines.append(f"   * - detector and hold timing capacitors, MIM\n     - {detector:,.0f}\n"
-                 f"     - schematic, rc_detect")
+    lines.append("   * - Leaf\n     - um2\n     - from")
+    for leaf, what, area in areas:
+        lines.append(f"   * - {leaf} ({what})\n     - {area:,.0f}\n     - drawn, {leaf} sign-off")
+    lines.append(f"   * - of which the hold pair's MIM\n     - {caps:,.0f}\n     - bias_caps schematic")
+    lines.append(f"   * - of which the detector's and hold's MIM\n     - {detector:,.0f}\n"
+                 f"     - rc_detect schematic")
     lines.append("")
 
     # the commit of the checkout that made the sign-off run
     commit = subprocess.run(["git", "-C", args.extracted, "describe", "--always", "--dirty"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
     lines.append(f"Made from the run folders {run_name(args.extracted)} and "
-                 f"{run_name(args.core)} (signoff run, shunt core extracted, other blocks "
-                 f"schematic) and {', '.join(run_name(folder) for folder in args.schematic)} and "
+                 f"{run_name(args.core)} (signoff run, every drawn leaf extracted, the ladder's "
+                 f"well diodes a schematic and the wiring between leaves estimated) and "
+                 f"{', '.join(run_name(folder) for folder in args.schematic)} and "
                  f"{run_name(args.core_schematic)} (signoff sim --schematic), "
                  f"at commit {commit}.")
     lines.append("")
