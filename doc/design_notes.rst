@@ -586,9 +586,9 @@ because the top rows set its width, so a longer bottom device costs only
 driver area. We did not take 2.5 um because it lifts the unpowered peak by
 about 0.18 V on the schematic. The aim of a third of the kit clamp's idle
 current is not reached at tt. There the stack is no longer the main term:
-of 0.422 nA (idle_split at tt, 3.3 V, 27 C, every drawn leaf extracted) the
-ladder and stack carry 0.284 nA, the driver 0.075 nA and the detector
-0.048 nA. The ladder cannot be made weaker: it carries 1.41 pA at ss, 0 C,
+of 0.434 nA (idle_split at tt, 3.3 V, 27 C, ``signoff sim`` on bdca479,
+every drawn leaf extracted) the ladder and stack carry 0.296 nA, the driver
+0.075 nA and the detector 0.048 nA. The ladder cannot be made weaker: it carries 1.41 pA at ss, 0 C,
 2.5 V (bias bench, schematic), against the 1 pA that it must carry there to
 stay a thousand times above the simulator's gmin currents.
 
@@ -730,20 +730,27 @@ fingers, 6,000/0.8 um below) gave at most 2.74 nA.
 Cause. While the clamp is held, the bottom device pulls the stack's middle
 near ``vss``. After the release the middle recharges only through the top
 device, whose gate sits at ``bias`` and whose source is the middle, and it
-does so in subthreshold. Its current is exponential in the source voltage
-with a slope of 1/Ut (the body is at ``vss``), so the middle rises as
-Ut ln(t) and draws I = Ut C/t, whatever the device's width, threshold or
-corner. At -20 C (Ut = 21.8 mV), 5 nA at 100 us means about 23 pF on the
-middle: the junctions and overlaps of 720 top and 400 bottom fingers, about
-twice the old stack's. The CI figures bear this out: at -20 C they lie
-within 0.7 nA of each other at every corner and rail, while the idle current
-there runs from 0.012 to 0.16 nA. It is not a latch. The current falls as
-1/t, and the middle comes to rest when that current meets the idle current,
-about Ut C / 16 pA = 30 ms after the strike at ss_cold, -20 C, 1.6 V. At 85 C
-the idle current is some 500 times larger, and the middle is at rest well
-within the 100 us.
+does so in subthreshold. That current is exponential in the middle's
+voltage, so the middle rises by a fixed step for every e-fold of time, and
+the current falls as S C/t, where S is that step and C the middle's
+capacitance, whatever the device's width or threshold. A probe measured it:
+ngspice on a copy of the powered deck that ``signoff sim`` wrote in the CI
+run on b077ea1 (ss_cold, -20 C, 1.6 V, 10 Ohm feed, every drawn leaf
+extracted), run on to 400 us after the strike with the middle saved. The
+current times the time since the strike stayed at 0.56, 0.53, 0.51, 0.50
+and 0.49 pC at 25, 50, 100, 200 and 400 us (5.14 nA at 100 us, 1.22 nA at
+400 us). Over the same span the middle rose from 0.37 to 0.47 V, 25.5 mV a
+doubling, so S is 37 mV (about 1.7 Ut at -20 C) and C is about 14 pF, the
+junctions and overlaps of 720 top and 400 bottom fingers. At rest the middle
+sits at 0.67 V. The CI figures bear this out: at -20 C they lie within
+0.7 nA of each other at every corner and rail, while the idle current there
+runs from 0.012 to 0.16 nA. It is not a latch. The current falls as 1/t,
+and the middle comes to rest when that current meets the idle current,
+about 0.5 pC / 16 pA = 30 ms after the strike at ss_cold, -20 C, 1.6 V. At
+85 C the idle current is some 500 times larger, and the middle is at rest
+well within the 100 us.
 
-Not yet mended. A wider or longer top device does not change Ut C/t, and a
+Not yet mended. A wider or longer top device does not change S C/t, and a
 smaller middle means a smaller stack. The remedy is to recharge the middle
 after the release: a device from ``bias`` or ``vdd`` to the middle, switched
 on for a few microseconds at the end of the hold and off during any strike,

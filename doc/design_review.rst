@@ -469,7 +469,8 @@ Fifth round: a longer bottom device against the kit's own clamp
 The clamp idled above the kit's RC clamp (``sky130_fd_io__top_hvclamp``),
 so the plan to lengthen the stack's bottom device was read before the
 resize. Findings DR31 to DR35 come from that reading. FR8 and FR9 came up
-while the chosen point was built.
+while the chosen point was built, and FR10 to FR12 in its clean-clone CI
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -533,7 +534,8 @@ while the chosen point was built.
        before the thirteen-segment hold ended at tt and ff_hot, so the
        detector never released and the strike runs were void.
      - The hold is seven segments (1.75 MOhm); the strike releases at
-       0.82 to 1.59 us over the corners and temperatures.
+       0.75 to 1.49 us over the corners and temperatures (clean-clone
+       CI run on b077ea1).
      - strike_peak, function_typ and strike_rc_low, whose runs are void
        without a release
    * - FR9
@@ -545,3 +547,37 @@ while the chosen point was built.
        during the strike to the pair's own 45%; the normal clamp gives
        47.4 to 49.4%.
      - strike_bias_share; the fault upper_hold_caps_quarter
+   * - FR10
+     - serious
+     - At -20 C the operating point failed at some points and ngspice fell
+       back without an error to a transient op, which left the stack's
+       middle and ``bias`` unsettled and lost every ``.ic``: HBM
+       capacitors started at 20 to 200 V, and bias read 63% at ff_hot,
+       1.6 V (CI run on cb97ce3).
+     - HBM capacitors charged by a source through a switch, with a guard
+       that stops the run below 1990 V; the fallback switched off in every
+       whole-clamp bench; op settings for -20 C in the bias, powered and
+       second-strike benches (design notes, "Operating point at -20 C").
+     - every whole-clamp row at -20 C; the guard lines in the powered,
+       recovery and restrike benches
+   * - FR11
+     - serious
+     - 100 us after a strike on a live rail at -20 C the clamp still
+       draws 4.4 to 5.1 nA, and the four no-latch rows miss by 0.02 to
+       0.13 nA at ss_cold, 1.6 V: the stack's middle recharges through the
+       top device in subthreshold, as 37 mV x C/t with C about 14 pF, a
+       larger middle than the old stack's. Not a latch.
+     - Open: a short recharge of the middle after the release is the
+       remedy, not built; the rows stay in the pending list (design
+       notes, "Stack middle still charging 100 us after a strike").
+     - powered_no_latch, powered_coin_no_latch, restrike_no_latch,
+       restrike_coin_no_latch
+   * - FR12
+     - minor
+     - The second-strike bench read the re-fire guard as 5.2 ns at
+       ff_hot, 85 C, 3.6 V through the coin cell's feed (107 to 353 ns
+       elsewhere), so the strike meant for the middle of that guard landed
+       2.6 ns after the release.
+     - Open: the bench's reading of ``clear`` there is not examined; listed
+       in the pending list.
+     - restrike_coin_peak at that point

@@ -4,7 +4,7 @@ A low-leakage supply-pad ESD power clamp for a SKY130 wearable patch. It holds a
 
 The user's description, with the electrical table over the corners (schematic and extracted side by side) and the main curves, is the datasheet, `doc/datasheet.rst`.
 
-The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for a few microseconds and always ends by itself (1.1 to 3.1 us after an unpowered strike over the corners and temperatures, strike bench; 1.3 to 3.7 us after a strike on a live rail over every corner, rail and feed, restrike bench). A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for 130 to 450 ns after release, so that the rail's return to its supply cannot fire it again, with a bounded pull-down that a second strike overruns. The same guard device clamps `rc` within a diode drop of `vss`.
+The patch's coin cell is always in place, so most strikes in the field land on a live rail. There the detector's edge capacitor falls with the rail as soon as the clamp pulls it back, so a bare RC detector would let go and fire again in a loop. The detector therefore carries a one-shot hold, timed from the second driver stage (`on_n`, which sits at `vss` while the clamp is on), that keeps the clamp steadily on for a few microseconds and always ends by itself (0.75 to 1.49 us after an unpowered strike over the corners and temperatures, strike bench; 0.75 to 2.03 us after a strike on a live rail over every corner, rail and feed, restrike bench). A second one-shot from the first driver stage (`fire`) holds the detector node `rc` at `vss` for 125 to 366 ns after release, so that the rail's return to its supply cannot fire it again, with a bounded pull-down that a second strike overruns. The same guard device clamps `rc` within a diode drop of `vss`.
 
 ```
  vdd ─┬──────────────┬──────────────────┬──────────────────────────────┐
@@ -26,87 +26,96 @@ The patch's coin cell is always in place, so most strikes in the field land on a
 
 ## Results
 
-The tables below are from one run of `.ci/run` on a clean clone of commit e74559c, made with an empty HOME and a copy of the shared lock beside it (8 cores, 34 min 50 s in all), which builds every layout and runs `signoff run` on `signoff/shunt_core.toml`, on each drawn leaf's own configuration and then on `signoff/esd_clamp.toml`. Every leaf but the schematic-only `ladder_wells` ran as its netlist extracted from its drawn layout. That run failed only in the model's extraction at tt and ff_hot, which read the re-fire guard's `clear` against half the rail, where the repaired guard never takes it, and so also in the sequencer bench that uses the model's tt parameters and in the planted fault that needs that bench. The next commit reads `clear` against 0.6 V, and the model and sequencer rows below come from `signoff sim` runs of the `model` and `seqbench` benches on it; no circuit changed between the two. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
+The tables below are from one run of `.ci/run` on a clean clone of commit b077ea1, made with an empty HOME and a copy of the shared lock beside it (8 cores, 104 min 18 s in all), which builds every layout and runs `signoff run` on `signoff/shunt_core.toml`, on each drawn leaf's own configuration and then on `signoff/esd_clamp.toml`. Every leaf but the schematic-only `ladder_wells` ran as its netlist extracted from its drawn layout; only the wires between leaves are estimated capacitors (signoff's table calls such a run "met on the schematic", since the top itself is not drawn). Every configuration of that run ended SIGNOFF PASS but `esd_clamp`, which met 38 of its 42 row items and missed only the four no-latch rows, by 0.02 to 0.13 nA at ss_cold, -20 C, 1.6 V (the project's rows below). Those four rows are now in `signoff/pending`, and the next run, on bdca479, which changes no circuit, bench or limit, is the green run of this issue: `.ci/run` on a clean clone of it with an empty HOME exited 0 after 77 min 35 s on 8 cores, with SIGNOFF PASS on the core and on every leaf and SIGNOFF OPEN on `esd_clamp`, whose only failures are those four pending rows. Its whole-clamp values are the same as those of the run on b077ea1, value for value (compared by `diff` of the two `values.csv`). "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| leak_typ: rail current, 3.3 V, 27 C, typical | at most 5 nA | 1.138 nA | tt |
-| leak_hot: rail current, 3.6 V, 85 C, fast | at most 500 nA | 63.6 nA | ff_hot |
-| strike_peak: peak rail, 2 kV HBM, unpowered rail | at most 7.0 V | 5.94 V | ss_cold, 85 C |
-| function_typ: the same at typical | at most 7.0 V | 5.43 V | tt |
-| ramp_current: peak shunt current, 0 to 3.6 V in 20 us | at most 2 mA | 0.032 mA | ff_hot, 85 C |
-| bias_window: bias node, 2.5 to 3.6 V, 0 to 85 C, 30 mismatch samples | 40 to 60% | 49.38 to 50.77% (3 sigma) | ss_cold, 85 C, 2.5 V |
-| bias_startup: bias node 100 us after power-up | 40 to 60% | 48.1% | ss_cold, -20 C |
-| test_current: shunt current in test mode, 3.3 V, slow, -20 C | at least 20 mA | 318 mA | ss_cold, 3.3 V |
+| leak_typ: rail current, 3.3 V, 27 C, typical | at most 5 nA | 0.465 nA | tt |
+| leak_hot: rail current, 3.6 V, 85 C, fast | at most 500 nA | 30.5 nA | ff_hot |
+| strike_peak: peak rail, 2 kV HBM, unpowered rail | at most 7.0 V | 5.69 V | ss_cold, 85 C |
+| function_typ: the same at typical | at most 7.0 V | 5.07 V | tt |
+| ramp_current: peak shunt current, 0 to 3.6 V in 20 us | at most 2 mA | 0.014 mA | ss_cold, -20 C |
+| bias_window: bias node, 2.5 to 3.6 V, 0 to 85 C, 30 mismatch samples | 40 to 60% | 49.18 to 50.95% (3 sigma) | ss_cold, 85 C, 2.5 V |
+| bias_startup: bias node 100 us after power-up | 40 to 60% | 54.3% (51.5% least) | ff_hot, 85 C |
+| test_current: shunt current in test mode, 3.3 V, slow, -20 C | at least 20 mA | 307.7 mA | ss_cold, 3.3 V |
 | test_pass: sequencer reports pass | 1 | 1 | ss_cold, 3.3 V, RTL in d_cosim |
-| model_agreement: model against transistors, strike peak | within 0.3 V | 0.014 V (model 5.610 V, transistors 5.596 V) | ff_hot, 85 C; `signoff sim` on the commit after e74559c, every drawn leaf extracted |
-| seq_bench: failed checks of the sequencer testbench around the model | 0 | 0 (14 cases) | model with tt parameters, `signoff sim` on the commit after e74559c |
+| model_agreement: model against transistors, strike peak | within 0.3 V | 0.197 V (model 4.933 V, transistors 5.130 V) | ss_cold, -20 C |
+| seq_bench: failed checks of the sequencer testbench around the model | 0 | 0 (14 cases) | model with tt parameters |
 | seq_reset: unknown outputs after reset, in Icarus | 0 | 0 (4 seeds, 8 cycles in reset and 400 after) | |
 | seq_setup_slack, seq_hold_slack: routed sequencer, slow and fast, 5% derate | 0 ns or more | 66.17 ns setup (slow), 0.138 ns hold (fast, `rst_n` removal) | routed layout |
 | seq_route: routing DRC and antenna violations | 0 | 0 | routed layout |
-| gidl_ratio (stretch): leakage below one device of the bottom device's size | at least 5 | 1.03 | tt, 3.6 V, 85 C |
-| bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 52.6% | tt, 3.3 V |
+| gidl_ratio (stretch): leakage below one device of the bottom device's size | at least 5 | 0.50 (clamp 17.04 nA, one 10,000/2.25 um device 8.52 nA) | tt, 3.6 V, 85 C |
+| bias_recovery (stretch): bias node 1 ms after a strike | 40 to 60% | 54.2% | tt, 3.3 V |
 
-The drawn core on its own (`signoff/shunt_core.toml`, kind analog) gives SIGNOFF PASS: no DRC error in KLayout or Magic, an LVS match in netgen (8 devices, 8 ports), 4.94 pF of extracted wiring, and core_bias_window at 49.39 to 50.62% (3 sigma of 30 samples) on the extracted netlist.
+The drawn core on its own (`signoff/shunt_core.toml`, kind analog) gives SIGNOFF PASS in the same run: no DRC error in KLayout or Magic, an LVS match in netgen, its planted fault caught by LVS, and core_bias_window at 49.39 to 50.58% (3 sigma of 30 samples) on the extracted netlist.
 
-The project's own rows cover what the locked limits do not: the strike on a live rail, the detector node's excursion, the status sense with the rail absent, the replica's mismatch, the standby case of the open tester pins, and leakage and bias over the coin cell's whole range of rail and temperature. Each is held at every corner and at -20 and 85 C unless the table says otherwise, and the powered rows also on 1.6 and 3.6 V rails, since the coin cell may sit anywhere in that range at any process.
+The project's own rows cover what the locked limits do not: the strike on a live rail, the second strike, the detector node's excursion, the status sense with the rail absent, the replica's mismatch, the standby case of the open tester pins, leakage and bias over the coin cell's whole range of rail and temperature, and the kit's own RC clamp beside this one. Each is held at every corner and at -20 and 85 C unless the table says otherwise, and the powered rows also on 1.6 and 3.6 V rails, since the coin cell may sit anywhere in that range at any process.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| powered_peak: 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.62 V | ss_cold, 85 C, 3.6 V rail |
-| powered_coin_peak: the same through a coin cell's 20 Ohm and 5 nH | at most 7.0 V | 6.32 V | ss_cold, 85 C, 3.6 V rail |
+| idle_vs_kit_typ: the kit's RC clamp's idle current over this clamp's, 3.3 V, 27 C | at least 2 | 2.08 (0.943 against 0.454 nA) | tt |
+| idle_vs_kit_hot: the same at 3.6 V, 85 C | at least 2 | 2.63 (80.1 against 30.5 nA) | ff_hot |
+| idle_vs_kit_range (stretch): the same at 3.6 V, -20, 27, 55 and 85 C | at least 2 | 0.13 (0.0092 against 0.068 nA); met at 4 of 12 points | ss_cold, -20 C |
+| powered_peak: 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.77 V | ss_cold, 85 C, 3.6 V rail |
+| powered_coin_peak: the same through a coin cell's 20 Ohm and 5 nH | at most 7.0 V | 6.36 V | ss_cold, 85 C, 3.6 V rail |
 | powered_gate_edges, powered_coin_gate_edges: bottom gate edges | at most 2 | 2 | every run |
-| powered_no_latch, powered_coin_no_latch: clamp current 100 us after, less twice idle | at most 5 nA | 2.74 nA | ss_cold, -20 C, 1.6 V rail |
-| powered_hold_mismatch_peak, _edges: short powered run, 30 samples at tt | 7.0 V, 2 | 5.21 V, 2 | tt |
-| strike_rc_low, powered_rc_low, powered_coin_rc_low: lowest `rc` | at least -1 V | -0.77 V | coin feed, ff_hot, -20 C, 3.6 V rail |
+| powered_no_latch, powered_coin_no_latch: clamp current 100 us after, less twice idle | at most 5 nA | **5.11 and 5.13 nA, missed**, pending | ss_cold, -20 C, 1.6 V rail |
+| powered_hold_mismatch_peak, _edges: short powered run, 30 samples at tt | 7.0 V, 2 | 5.35 V, 2 | tt |
+| strike_bias_share: lowest bias share during the unpowered strike | at least 45% | 47.4% | ss_cold, -20 C |
+| strike_rc_low, powered_rc_low, powered_coin_rc_low: lowest `rc` | at least -1 V | -0.93 V | coin feed, ff_hot, -20 C, 3.6 V rail |
 | strike_rc_high, powered_rc_high, powered_coin_rc_high: `rc` below the rail | at least -1 V | 0.00 V (never above the rail) | unpowered strike |
 | status_dead_rail: `status` with `vdd` absent or ramping, `vccd` up | at most 0.1 V | 55.8 mV | ss_cold, -20 C |
-| status_trip_current: stack current at which `status` rises, 30 samples | 40 to 160 mA | 89.1 to 94.0 mA (3 sigma) | tt |
+| status_trip_current: stack current at which `status` rises, 30 samples | 40 to 160 mA | 82.96 to 87.40 mA (3 sigma) | tt |
 | standby_logic_current: `vccd` current, tester pins open | at most 5 nA | 0.22 nA | ff_hot |
 | standby_open_pins: open pin with 10 nA of pad leakage | at most 0.1 V | 5.8 mV | ss_cold |
-| leak_range: rail current at 3.6 V, -20, 27, 55 and 85 C | at most 500 nA | 63.6 nA (0.034 nA least, ss_cold, -20 C) | ff_hot, 85 C |
+| leak_range: rail current at 3.6 V, -20, 27, 55 and 85 C | at most 500 nA | 30.5 nA (0.059 nA least, ss_cold, -20 C) | ff_hot, 85 C |
 | bias_rail: bias node on 1.6, 2.0, 2.5, 3.0 and 3.6 V rails, -20 and 85 C | 40 to 60% | 52.1% | ss_cold, -20 C, 1.6 V |
-| restrike_peak: worst second 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.80 V | ss_cold, 85 C, 3.6 V rail |
-| restrike_coin_peak: the same through the coin cell's feed | at most 7.0 V | 6.43 V | ss_cold, 85 C, 3.6 V rail |
-| restrike_no_latch, restrike_coin_no_latch: clamp current 100 us after a mid-guard second strike, less twice idle | at most 5 nA | 2.70 nA | ss_cold, -20 C, 1.6 V rail |
+| restrike_peak: worst second 2 kV strike on a live rail fed through 10 Ohm | at most 7.0 V | 5.97 V | ss_cold, 85 C, 3.6 V rail |
+| restrike_coin_peak: the same through the coin cell's feed | at most 7.0 V | 6.50 V | ss_cold, 85 C, 3.6 V rail |
+| restrike_no_latch, restrike_coin_no_latch: clamp current 100 us after a mid-guard second strike, less twice idle | at most 5 nA | **5.06 and 5.02 nA, missed**, pending | ss_cold, -20 C, 1.6 V rail |
+| baseline_ratio (stretch): a plain one-device RC clamp's idle current over this clamp's | at least 1 | 2.82 | tt |
 
-On a live rail the held clamp pulls the rail below its supply, and it lets go 1.3 to 3.7 us after the strike (restrike bench, over every corner, rail and feed). The coin-cell peak of 6.32 V misses the 6.0 V budget of the design review, though not the row, and is listed in `signoff/pending`. After an unpowered strike the detector lets go once. The strike hold was cut from 15 to 13 resistor segments once rc_detect was drawn, because its drawing made the hold some 25% longer, and at ff_hot, 85 C the unpowered rail then drained below the logic's reach before the hold ended. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`, last run before rc_detect was drawn (955 ns at 2.1 mA, one edge, peak 5.64 V). The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`, from a run before the leaves were drawn.
+The four no-latch rows miss by 0.02 to 0.13 nA at ss_cold, -20 C, 1.6 V, and read 4.39 to 5.13 nA at every corner and rail at -20 C. That current is not a latch. While the clamp is held, the bottom device pulls the stack's middle near `vss`, and after the release the middle recharges only through the top device in subthreshold. The middle then rises 37 mV for every e-fold of time and draws 37 mV x C/t, with C about 14 pF, at any corner and any width: in a probe on the powered deck of the run above (ss_cold, -20 C, 1.6 V) the current times the time since the strike stayed at 0.49 to 0.56 pC from 25 to 400 us. It falls as 1/t, and the middle is at rest some 30 ms after a strike at -20 C. The old stack, with a smaller middle, gave 2.74 nA. The remedy, a short recharge of the middle after the release, is not built. The design notes give the analysis ("Stack middle still charging 100 us after a strike").
+
+Against the kit's own RC clamp (`sky130_fd_io__top_hvclamp` as the kit ships it, in the same deck, `kit_idle` bench), this clamp idles at under half its current at the leak rows' two points (tt, 3.3 V, 27 C and ff_hot, 3.6 V, 85 C), and at 55 and 85 C at tt and ff_hot. Cold it idles more than the kit's clamp (0.13 to 0.40 times at -20 C), because the kit's single 2,620/0.5 um device falls faster with temperature than this clamp's ladder, driver and detector. The stretch row idle_vs_kit_range prints that miss.
+
+On a live rail the held clamp pulls the rail below its supply. It lets go 0.75 to 2.03 us after the strike (restrike bench, over every corner, rail and feed), and the rail is back within 5% of its supply 0.62 to 2.04 us after it (powered bench). The coin-cell peak of 6.36 V misses the 6.0 V budget of the design review, though not the row, and is listed in `signoff/pending`. It lies within the 0.1 V over the old clamp's 6.32 V that the resize allowed. After an unpowered strike the detector lets go once, 0.75 to 1.49 us after the strike, when the strike still feeds 0.09 to 8.2 mA (strike bench). When the shunt first carries 0.3 A of the unpowered strike, the rail stands at 2.64 to 3.10 V (strike bench, worst at ss_cold, 85 C), against the design review's 5.5 V. The detector's release with silicon's RC when hot, which ngspice cannot show because it drops res_xhigh_po's temperature coefficient, is run outside CI by `make low_rc`, last run before rc_detect was drawn (955 ns at 2.1 mA, one edge, peak 5.64 V). The corner crossings, also outside CI (`make crossings`), are in `doc/corner_crossings.rst`, from a run before the leaves were drawn and before the stack was resized.
 
 ### Second strike
 
-A second strike may land at any moment after a first. The re-fire guard, which holds `rc` at `vss` for 130 to 450 ns after each release so that the rail's return cannot fire the detector again, gives way to a strike by its slew. Its gate `clear` sits on a 1/0.5 um diode-connected NMOS that the 30 um guard NMOS mirrors, fed by an inverter that draws from `reserve`, a node that trails `vdd` by about 0.5 us, so the guard sinks a bounded current that a strike overruns and the rail's return does not. The `restrike` bench lands the second strike inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first, at offsets that its first run measures at the corner, through 10 Ohm and through the coin cell's feed, at every corner, -20 and 85 C, on 1.6 and 3.6 V rails. In the CI run above the worst second peak is 5.80 V through 10 Ohm and 6.43 V through the coin cell's feed (ss_cold, 85 C, 3.6 V, mid-guard), where the first strike alone peaks at 6.32 V. Over the 24 cases the second strike lifts the peak by at most 0.20 V over the first, and the clamp is back at rest 100 us later. Before the repair a strike landed at the release peaked at 14.65 V (tt, -20 C, 10 Ohm).
+A second strike may land at any moment after a first. The re-fire guard holds `rc` at `vss` after each release, so that the rail's return cannot fire the detector again: 124.5 to 365.8 ns in rc_detect's own sign-off (extracted, refire_guard), and 107 to 353 ns read in the whole clamp's `restrike` runs. It gives way to a strike by its slew. Its gate `clear` sits on a 1/0.5 um diode-connected NMOS that the 30 um guard NMOS mirrors, fed by an inverter that draws from `reserve`, a node that trails `vdd` by about 0.5 us, so the guard sinks a bounded current that a strike overruns and the rail's return does not. The `restrike` bench lands the second strike inside the hold, at the release, in the middle and at the end of the guard, and 7 us after the first, at offsets that its first run measures at the corner, through 10 Ohm and through the coin cell's feed, at every corner, -20 and 85 C, on 1.6 and 3.6 V rails. In the run above the worst second peak is 5.97 V through 10 Ohm and 6.50 V through the coin cell's feed (ss_cold, 85 C, 3.6 V, mid-guard), where the first strike alone peaks at 6.36 V. Over the 24 cases the second strike lifts the peak by at most 0.26 V over the first (ss_cold, -20 C, 3.6 V, 10 Ohm). At one point, ff_hot, 85 C, 3.6 V through the coin cell's feed, the bench read the guard as 5.2 ns, so its mid-guard and guard-end strikes there landed 2.6 and 5.2 ns after the release and the middle of that guard went untried; `signoff/pending` lists it. Before the repair a strike landed at the release peaked at 14.65 V (tt, -20 C, 10 Ohm).
 
-`make restrike_sweep` lands the second strike every 100 ns, and every 25 ns over the guard, at tt, 3.6 V, -20 C (outside CI, about 10 minutes on 2 cores). Its table, "Second strike, dense sweep of gaps" in `doc/restrike_sweep.rst`, has a worst of 5.86 V through 10 Ohm (a strike 100 ns after the first) and 6.14 V through the coin cell's feed (10 ns after the release).
+`make restrike_sweep` lands the second strike every 100 ns, and every 25 ns over the guard, at tt, 3.6 V, -20 C (outside CI, about 10 minutes on 2 cores). Its table, "Second strike, dense sweep of gaps" in `doc/restrike_sweep.rst`, was last run on the old stack, with a worst of 5.86 V through 10 Ohm (a strike 100 ns after the first) and 6.14 V through the coin cell's feed (10 ns after the release); it has not been rerun on the resized stack.
 
 ### Idle current by block
 
-The `idle_split` bench puts each block on its own 0 V sense source from the rail and takes the operating point with the logic supply up and the sequencer in reset (`signoff sim signoff/esd_clamp.toml idle_split --corner tt,ff_hot` on commit ae54227, every drawn leaf extracted). No row reads it, so CI does not run it.
+The `idle_split` bench puts each block on its own 0 V sense source from the rail and takes the operating point with the logic supply up and the sequencer in reset (`signoff sim signoff/esd_clamp.toml idle_split`, once with `--corner tt` and once with `--corner ff_hot`, on commit bdca479, every drawn leaf extracted). No row reads it, so CI does not run it.
 
 | Block | tt, 3.3 V, 27 C | ff_hot, 3.6 V, 85 C |
 |---|---|---|
-| shunt (stack, ladder, well junctions) | 1.034 nA | 55.2 nA |
+| shunt (stack, ladder, well junctions) | 0.296 nA | 19.0 nA |
+| driver | 0.075 nA | 6.89 nA |
 | rc_detect | 0.048 nA | 3.51 nA |
-| driver | 0.041 nA | 3.62 nA |
-| status_sense | 0.016 nA | 0.96 nA |
+| status_sense | 0.011 nA | 0.73 nA |
 | level_shift | 0.004 nA | 0.29 nA |
-| total | 1.144 nA | 63.6 nA |
+| total | 0.434 nA | 30.4 nA |
 
-Against the budgets of 1.2 nA at tt and 80 nA at ff_hot, only the share outside the stack, ladder and driver misses its own 0.05 nA at tt (0.069 nA, most of it the 50 um detector pull-down), which `signoff/pending` lists. The repaired re-fire guard leaves the detector's share at tt where it was (0.048 nA) and adds 0.05 nA at ff_hot (3.46 nA before, on the schematic).
+The longer bottom device cut the shunt's share from 1.03 to 0.30 nA at tt (idle_split on ae54227, the old stack), so the blocks around it now carry nearly a third of the idle current; the driver, which had to grow with the bottom gate, doubled its share. Against the budgets of 1.2 nA at tt and 80 nA at ff_hot, only the share outside the stack, ladder and driver misses its own 0.05 nA at tt (0.063 nA, most of it the 50 um detector pull-down), which `signoff/pending` lists.
 
 ### What the stack buys
 
-The `baseline` bench builds a plain RC clamp from the same detector and driver with one nfet_g5v0d10v5 (1,800/0.5 um, drawn one instance a finger like the extracted stack) sized so that its worst unpowered strike peak equals the stack's (5.93 V at ss_cold, 85 C), and prints both idle currents from the same run.
+The `baseline` bench builds a plain RC clamp from the same detector and driver with one nfet_g5v0d10v5 of 1,800/0.5 um, drawn one instance a finger like the extracted stack, and prints both idle currents from the same run. It was sized so that its worst unpowered strike peak equals the old stack's (5.93 V at ss_cold, 85 C), so it now peaks about 0.24 V over this clamp's 5.69 V; it has not been resized.
 
 | Corner | Plain clamp | esd_clamp | Ratio |
 |---|---|---|---|
-| tt, 3.3 V, 27 C | 1.24 nA | 1.13 nA | 1.10 |
-| ff_hot, 3.6 V, 85 C | 94.7 nA | 63.2 nA | 1.50 |
+| tt, 3.3 V, 27 C | 1.268 nA | 0.450 nA | 2.82 |
+| ff_hot, 3.6 V, 85 C | 98.0 nA | 30.5 nA | 3.22 |
 
-In the kit's models a g5v0d10v5 NMOS idles by subthreshold conduction, not GIDL, and that current falls only about 2.5 times from the full rail to the stack's drain voltage near 1 V. The ladder, driver and detector then add to the stack's own share. So the stack wins by 1.1 times at tt and 1.5 times at ff_hot here, far from the fivefold of the stretch row. In silicon, where GIDL dominates when warm, the gain should be larger, but no figure here shows that.
+In the kit's models a g5v0d10v5 NMOS idles by subthreshold conduction, not GIDL. What the stack buys here is mostly the length of its bottom device (2.25 um), which the kit's models reward, and the half-rail gate adds little: measured against one 10,000/2.25 um device alone, the whole clamp draws twice as much at tt, 3.6 V, 85 C (gidl_ratio, 0.50). In silicon, where GIDL dominates when warm, the stack should gain more, but no figure here shows that.
 
 ### Block files
 
-Each block has one schematic, one drawing script, its block benches and its own sign-off configuration. The top, `cells/esd_clamp.spice`, with `cells/shunt.spice` around the stack, is not drawn yet and is judged by `signoff/esd_clamp.toml` with every drawn leaf extracted.
+Each block has one schematic, one drawing script, its block benches and its own sign-off configuration. The stack's sizes live in one file, `cells/stack_sizes.spice`, which the core's netlist, the replica, the GIDL bench and every block bench that loads the stack take them from, and the baseline its finger. The top, `cells/esd_clamp.spice`, with `cells/shunt.spice` around the stack, is not drawn yet and is judged by `signoff/esd_clamp.toml` with every drawn leaf extracted.
 
 | Block | Schematic | Layout script | Block benches | Sign-off configuration | Plot |
 |---|---|---|---|---|---|
@@ -125,16 +134,16 @@ Every leaf but the schematic-only `ladder_wells` is drawn by its own klayout.db 
 
 | Block | Size (um) | Area (um2) | Own row, extracted | Fast nets, by hand |
 |---|---|---|---|---|
-| shunt_core | 322.39 x 93.48 | 30,137 | core_bias_window, 49.39 to 50.62% (3 sigma) | `gate` 3.9 Ohm, `bias` 4.0 Ohm end to end |
-| driver | 154.67 x 57.60 | 8,909 | driver_gate_lag at most 3.0 ns: 0.68 (tt), 2.67 (ss_cold), 0.67 (ff_hot) | `on_n` 2.4 Ohm, `gate` 0.6 Ohm |
-| bias_caps | 413.20 x 110.00 | 45,452 | bias_caps_share at least 45%: 45.92% worst (ss_cold, -20 C) | `vdd` spine 1.7 Ohm, `vss` spine 1.9 Ohm, `bias` sheet 0.19 Ohm |
+| shunt_core | 322.39 x 216.00 | 69,636 | core_bias_window 40 to 60%: 49.39 to 50.58% (3 sigma) | bottom `gate`: a 9 um met1 rail between every two of the four bottom rows, 3.9 Ohm across a row, fed from both ends, far finger about 23 ps; `bias`: 4.0 Ohm end to end, 16 ps fed from both ends |
+| driver | 148.36 x 101.91 | 15,119 | driver_gate_lag at most 3.0 ns into the 400 x 25/2.25 um bottom device: 0.82 (tt), 2.78 (ss_cold), 0.82 (ff_hot) | `gate` to the far finger 0.47 Ohm, 42 ps into 90 pF; `on_n` gate-lane rail 2.5 Ohm |
+| bias_caps | 294.80 x 169.20 | 49,880 | bias_caps_share at least 45%: 48.41% worst (ss_cold, -20 C), 49.27% (3 sigma) | `vdd` spine 1.1 Ohm, `vss` spine 1.4 Ohm end to end, `bias` sheet 0.09 Ohm |
 | level_shift | 10.06 x 40.45 | 407 | inj_release at most 25 ns: 10.9 (tt), 8.4 (ss_cold), 12.4 (ff_hot) | `inj_n` about 17 Ohm against its 500 kOhm pull-up |
-| status_sense | 23.87 x 55.81 | 1,332 | replica_trip_current 40 to 160 mA at the 3.3 V test rail: 91.4 (tt), 107.5 (ss_cold), 80.8 (ff_hot) | `sense` about 2.4 Ohm against its 2.9 kOhm load |
-| rc_detect | 46.55 x 68.94 | 3,209 | refire_guard 100 to 1000 ns: 144 (tt), 365 (ss_cold), 123 (ff_hot) | `rc` about 5 Ohm, `det_n` 5.8 Ohm, `vdd` 4.4 Ohm, `vss` 5.8 Ohm end to end |
+| status_sense | 37.24 x 55.81 | 2,078 | replica_trip_current 40 to 160 mA at the 3.3 V test rail: 84.4 (tt), 99.5 (ss_cold), 74.4 (ff_hot) | `sense` 3.7 Ohm against its 2.1 kOhm load |
+| rc_detect | 46.55 x 68.94 | 3,209 | refire_guard 100 to 1000 ns: 145.6 (tt), 365.8 (ss_cold), 124.5 (ff_hot) | `rc` about 5 Ohm, `det_n` 5.1 Ohm, `vdd` 4.4 Ohm, `vss` 5.8 Ohm end to end |
 
-These figures come from each block configuration's `signoff run` on the extracted layouts, made while the blocks were drawn (rc_detect's on commit 365c6ee). Extraction is capacitance only, so the resistances in the last column are hand figures, written beside each drawing. The core's `gate` and `bias` rails are now 9 um of met1 (they were 1.2 um and about 29 Ohm), which puts their far ends about 30 ps behind the near ones. Their far ends carry labels of the same net, so an extracted run reads the same node at both ends.
+These figures come from each block configuration's `signoff run` in the CI run on b077ea1, on the extracted layouts. Extraction is capacitance only, so the resistances in the last column are hand figures, written beside each drawing. The core's gate rails carry labels of the same net at both ends, and the driver feeds both, so an extracted run reads the same node at both ends.
 
-The hold pair is drawn as three rows of fourteen columns of 28 by 28 um MIM units in the column order D ABBA ABBA ABBA D (A from `vdd` to `bias`, B from `bias` to `vss`, D a dummy tied to `vss`), with `bias` on every top plate. It is larger than the core that it should sit over on met3 and met4, which stays listed in `signoff/pending` until the top level is drawn. The status sense's replica is a true slice of the stack: three top and two bottom fingers of 25 um, a hundred-and-twentieth of it, with a 2.9 kOhm load that keeps the trip near 90 mA.
+The core holds the top device as 720 fingers of 25/0.5 um in two rows and the bottom device as 400 fingers of 25/2.25 um in four rows, with tap rows within the latch-up distance along every row and met2 strips sized for 1.3 A. It is 322.39 x 216.0 um, and the hold pair, drawn as 294.8 x 169.2 um (five rows of ten columns of 28 by 28 um MIM units in the order D ABBA ABBA D, 20 above `bias` (A) and 16 below it (B), with both halves' centroids on the middle of the array and dummies tied to `vss`), fits wholly over it on one MIM layer with 4 um clear of each end. The top level that places it there is not drawn yet, and `signoff/pending` lists it. The status sense's replica is a true slice of the stack, an eightieth of it: nine top and five bottom fingers of 25 um with the stack's lengths, with a 2.1 kOhm load that puts the trip near 86 mA.
 
 ![shunt_core layout](doc/shunt_core_layout.png)
 
@@ -150,7 +159,7 @@ Magic's sky130 rules extract no p-well to deep n-well diode and no substrate to 
 |---|---|---|
 | `vdd`, `vss` | rail, 1.6 to 3.6 V | protected rail and its ground |
 | `vccd` | logic, 1.62 to 1.98 V | supply of the sequencer and of the logic side of the level shifter and status sense; may be absent while `vdd` is up |
-| `test` | logic, in | high fires the clamp through the level shifter (0.32 A from a 3.3 V tester rail at ss, -20 C, 0.41 A at the first edge) |
+| `test` | logic, in | high fires the clamp through the level shifter (0.31 A from a 3.3 V tester rail at ss, -20 C, 0.57 A at the first edge) |
 | `rst_n`, `clk`, `start` | logic, in | sequencer pins from the tester, each held low inside the IP by a weak pull-down gated by `vccd` |
 | `status` | logic, out | high while the replica slice conducts; low when `vdd` is absent or coming up, and 0 when `vccd` is absent |
 
@@ -158,7 +167,7 @@ The sequencer `clamp_selftest` (rtl/) raises `test` on a rising `start`, checks 
 
 ## Model, testbench and flow
 
-`model/esd_clamp_model.sv` is a real-number model of the clamp: idle current against rail and temperature, the stack's on-state current against rail and gate, the detector's coupling, trip, hold and re-fire guard, the driver's delay and the status sense's trip. `model/esd_clamp_strike.sv` solves the 2 kV strike network into the rail capacitance with a fixed 5 ps step. `model/extract_params.py` takes every parameter from short block decks at the corner it is run at (through the models and netlists that signoff hands it, with shunt_core extracted), so nothing in the model is typed in. The `model` bench runs the extraction, the model's strike in Icarus and the transistors' strike in ngspice in one run, and prints `peak_error_v`.
+`model/esd_clamp_model.sv` is a real-number model of the clamp: idle current against rail and temperature, the stack's on-state current against rail and gate, the detector's coupling, trip, hold and re-fire guard, the driver's delay and the status sense's trip. `model/esd_clamp_strike.sv` solves the 2 kV strike network into the rail capacitance with a fixed 5 ps step. `model/extract_params.py` takes every parameter from short block decks at the corner it is run at (through the models and netlists that signoff hands it, with every drawn leaf extracted), so nothing in the model is typed in. The `model` bench runs the extraction, the model's strike in Icarus and the transistors' strike in ngspice in one run, and prints `peak_error_v`.
 
 `tb/clamp_selftest_tb.sv` checks the sequencer around the model by its function (a good clamp, one that never conducts, one that never releases, one that fires again at the release, status chatter, status lost during the hold, a start while busy or held, a reset while busy, `vdd` or `vccd` absent, a stuck status and a stack too weak to trip the status sense), and `tb/clamp_selftest_reset_tb.sv` powers up with `rst_n` low and random inputs and counts unknown outputs. `tb/seqbench.py` runs both and prints `failures` and `unknowns`.
 
@@ -170,10 +179,10 @@ The project needs, on the machine:
 
 - `signoff`, the sign-off command, which runs every bench at every corner and holds each figure to the limits in `signoff/esd_clamp.limits.toml` and `signoff/shunt_core.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with XSPICE `d_cosim`, and Icarus Verilog 13, for the self-test run.
-- Magic, netgen and KLayout, which signoff runs for DRC, LVS and extraction of the drawn core, and a Python with the `klayout` module (`$PYTHON_EXE`; `.ci/run` installs the module from PyPI where no such Python is found) for the layout script.
+- Magic, netgen and KLayout, which signoff runs for DRC, LVS and extraction of the drawn leaves, and a Python with the `klayout` module (`$PYTHON_EXE`; `.ci/run` installs the module from PyPI where no such Python is found) for the layout scripts.
 - The sky130A PDK under `$PDK_ROOT`.
 - OpenROAD, Yosys (with its built-in `read_slang`) and OpenROAD-flow-scripts under `$FLOW_HOME`, for the sequencer's flow.
-- Python 3 for the figure scripts, the model's extraction and their tests, and Debian's `python3-matplotlib` for the datasheet's plots (`make datasheet`, outside CI).
+- Python 3 for the figure scripts, the model's extraction and their tests. The datasheet's plots (`make datasheet`, outside CI) need matplotlib, which the target installs from PyPI into a virtual environment under `build/` where the system's Python has none.
 
 ## Use
 
@@ -188,7 +197,8 @@ make bench BENCH=model CORNER=ss_cold   # the model against the transistors at o
 make flow       # the sequencer's flow alone, in build/flow
 make selftest_gates   # the self-test on the routed gates, outside CI
 make schematic  # every row's bench on the schematics, outside CI
+make bottom_sweep   # the bottom device over width and length on the whole clamp's schematic, outside CI
 make datasheet  # doc/datasheet_table.rst and doc/plots/ from the runs of make test and make schematic
 ```
 
-Benches are plain ngspice decks in `benches/` (whole clamp) and `benches/blocks/` (one block each, run while designing). `benches/figures.py` gives the figures that plain `.meas` cannot (edge counts and the worst of several runs), and `tests/` holds its tests. `benches/baseline_clamp.spice` is typed out by `benches/baseline_clamp.py`. The design review is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the corner crossings are in `doc/corner_crossings.rst`. The planted faults are `tests/faults/bias_to_vss.patch` (the bias pins tied to `vss`, caught by test_pass), `tests/faults/upper_hold_caps_quarter.patch` (the upper hold-pair units drawn and typed at a quarter of their area, rebuilt with `make layout` so that the extracted pair carries them, caught by function_typ, and moving the model's peak with the transistors'), `tests/faults/ladder_tap_contact.patch` (the ladder's well-tap contact left out of the layout, caught by LVS) and `tests/faults/fall_status_inverted.patch` (the sequencer's release check with its sense inverted, caught by seq_bench).
+Benches are plain ngspice decks in `benches/` (whole clamp) and `benches/blocks/` (one block each, run while designing). `benches/figures.py` gives the figures that plain `.meas` cannot (edge counts and the worst of several runs), and `tests/` holds its tests. `benches/baseline_clamp.spice` is typed out by `benches/baseline_clamp.py`. The design review is in `doc/design_review.rst`, the failures met while designing are in `doc/design_notes.rst`, and the corner crossings are in `doc/corner_crossings.rst`. The planted faults are `tests/faults/bias_to_vss.patch` (the bias pins tied to `vss`, caught by test_pass), `tests/faults/upper_hold_caps_quarter.patch` (the upper hold-pair units drawn and typed at a quarter of their area, rebuilt with `make layout` so that the extracted pair carries them, caught by strike_bias_share), `tests/faults/ladder_tap_contact.patch` (the ladder's well-tap contact left out of the layout, caught by LVS) and `tests/faults/fall_status_inverted.patch` (the sequencer's release check with its sense inverted, caught by seq_bench).
