@@ -756,5 +756,41 @@ after the release: a device from ``bias`` or ``vdd`` to the middle, switched
 on for a few microseconds at the end of the hold and off during any strike,
 so that the middle starts near its rest point. It needs a device and a
 switch in the core and the driver, and their layout. Until then the four
-rows stay in ``signoff/pending`` with these figures, and no attempt at them
-is recorded yet.
+rows stay in ``signoff/pending`` with these figures.
+
+Trial 1, block level, not built. ngspice on the core's schematic alone
+(``cells/shunt_core.spice`` with the middle brought out as a port, ss, ideal
+``bias`` at half the rail, the bottom gate held up for 2 us and then
+released, no strike). It compared the bare core with a 5/0.5 um
+nfet_g5v0d10v5 from the rail to the middle whose gate is driven to the rail
+for 2 us after the release. The current 100 us after the release was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Bare core
+     - With the recharge
+     - Middle at 100 us, with the recharge
+   * - -20 C, 1.6 V
+     - 4.61 nA
+     - 0.003 nA
+     - 0.66 V
+   * - -20 C, 3.6 V
+     - 4.34 nA
+     - 0.015 nA
+     - 2.41 V
+   * - 85 C, 1.6 V
+     - 9.90 nA
+     - 3.47 nA
+     - 0.75 V
+
+The recharge brings the middle to within a threshold of the rail in the
+2 us. On a 3.6 V rail that leaves it 0.9 V over its rest, with 1.2 V on the
+top device and 2.4 V on the bottom one, both within their rating, and it
+then drains through the bottom device's leakage. What the trial leaves out:
+``bias`` was ideal, so the charge that the recharge couples into it through
+the top gate is not seen; nothing here makes the 2 us pulse; and nothing
+shows a strike landing while the recharge is on, or the device's own idle
+current. These runs ran on one thread each. Their decks are not kept in the
+tree.
