@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -15,11 +16,11 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # benches with no transistor netlist to swap for the schematic columns
 LOGIC_BENCHES = ("seqbench", "seqflow")
-# the configuration files whose rows the datasheet shows, the locked limits among them
 # the drawn leaves, each signed off alone in build/signoff/LEAF
 LEAVES = (("shunt_core", "stack, ladder, guard ring"), ("driver", "three stages"),
           ("rc_detect", "detector, hold and re-fire guard"), ("bias_caps", "MIM hold pair"),
           ("level_shift", "test injection and pull-downs"), ("status_sense", "replica and Schmitt trigger"))
+# the configuration files whose rows the datasheet shows, the locked limits among them
 ROW_FILES = tuple(os.path.join(ROOT, "signoff", name) for name in
                   ("esd_clamp.limits.toml", "esd_clamp.toml", "shunt_core.limits.toml"))
 
@@ -475,12 +476,13 @@ def write_table(args, output):
                      f"     - {figures['baseline_na'] / figures['clamp_na']:.2f}")
     lines.append("")
 
-    # each drawn leaf signs off alone beside the whole clamp, in a folder of its name
-    import json
+    # each drawn leaf signs off alone beside the whole clamp, in a folder of its name;
+    # the core's folder is the one that --core names
     runs = os.path.dirname(os.path.abspath(args.extracted))
     areas = []
     for leaf, what in LEAVES:
-        report = os.path.join(runs, leaf, "report.json")
+        folder = args.core if leaf == "shunt_core" else os.path.join(runs, leaf)
+        report = os.path.join(folder, "report.json")
         if not os.path.isfile(report):
             raise DatasheetError(f"{report}: missing; run the sign-off first")
         with open(report) as handle:
