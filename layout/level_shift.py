@@ -1,7 +1,7 @@
 # Draws level_shift into build/gds/level_shift.gds and its picture into doc/
 import klayout.db as db
 
-from sky130 import (DIFF, POLY, LICON, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, NPC, HVI, HVNTM, URPM,
+from sky130 import (DIFF, POLY, LICON, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, NPC, HVI, HVI_OVER, HVNTM, URPM,
                     HEAD, Cell, area, new_layout, write, tap_ring, xhigh_po)
 
 # No net here carries more than the pull-up's 7 uA, so wire resistance cannot matter:
@@ -111,7 +111,7 @@ def main():
 
     # vss tap ring, with met1 over it
     tap_ring(cell, db.DBox(0, 0, width, height), RING)
-    cell.box(HVI, 0, 0, width, height)
+    cell.box(HVI, -HVI_OVER, -HVI_OVER, width + HVI_OVER, height + HVI_OVER)
     cell.label(MET1, "vss", width / 2, RING / 2)
 
     write(layout, cell, "level_shift", (400, 1600))

@@ -2,7 +2,7 @@
 import klayout.db as db
 
 from status_sense import Strip, tap_column, implants
-from sky130 import (NWELL, MET1, VIA, MET2, VIA2, MET3, CAPM, VIA3, MET4, NSDM, PSDM, HVI, URPM,
+from sky130 import (NWELL, MET1, VIA, MET2, VIA2, MET3, CAPM, VIA3, MET4, NSDM, PSDM, HVI, HVI_OVER, URPM,
                     HEAD, Cell, area, new_layout, write, tap_ring, xhigh_po)
 
 # devices
@@ -302,7 +302,7 @@ def main():
     # vss tap ring, with met1 over it
     ring_box = db.DBox(0, 0, ring_right, row_top + 0.5 + RING)
     tap_ring(cell, ring_box, RING)
-    cell.box(HVI, ring_box.left, ring_box.bottom, ring_box.right, ring_box.top)
+    cell.region(HVI, area(ring_box.enlarged(HVI_OVER, HVI_OVER)))
 
     # ports and probed nets
     cell.label(MET1, "vss", ring_right / 2, RING / 2)

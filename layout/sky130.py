@@ -17,6 +17,9 @@ NSDM, PSDM, NPC, HVI, HVNTM = (93, 44), (94, 20), (95, 20), (75, 20), (125, 20)
 RPM, URPM, POLYRES = (86, 20), (79, 20), (66, 13)
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
+# thick-oxide marker past the outer edge of any diff or tap that it covers (hvdifftap.22)
+HVI_OVER = 0.18
+
 # sheet resistance for the hand figures beside each drawing, Ohm per square
 SHEET = {LI: 12.8, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047}
 

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from shunt_core import FINGER, SD, STACK, stripe, gate
 from sky130 import (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA, MET2, NSDM, PSDM, NPC,
-                    HVI, HVNTM, URPM, HEAD, ROOT, Cell, area, snap, new_layout, write, tap_ring, xhigh_po)
+                    HVI, HVI_OVER, HVNTM, URPM, HEAD, ROOT, Cell, area, snap, new_layout, write, tap_ring, xhigh_po)
 
 # Currents and wires
 # The replica carries at most 2.9 mA (a 6 V strike across the 2.1 kOhm load), and the rest
@@ -323,7 +323,7 @@ def main():
         cell.box(VIA, vss_x - 0.075, centre - 0.075, vss_x + 0.075, centre + 0.075)
     cell.box(MET1, edge, bottom_y - 0.91, ring_box.right, bottom_y - 0.3)
     cell.label(MET1, "vss", snap((edge + ring_box.right) / 2), bottom_y - 0.6)
-    cell.box(HVI, ring_box.left, ring_box.bottom, ring_box.right, ring_box.top)
+    cell.region(HVI, area(ring_box.enlarged(HVI_OVER, HVI_OVER)))
 
     write(layout, cell, "status_sense", (1000, 1600))
 
