@@ -89,7 +89,7 @@ Corners are tt (3.3 V, 27 C), ss_cold (ss, 1.6 V, -20 C, low resistors and capac
 Electrical characteristics
 --------------------------
 
-Every row of the specification and of the project, over the corners, temperatures, supplies and mismatch samples that the row asks for. The extracted columns come from the sign-off run, in which every drawn leaf (shunt core, detector, driver, hold pair, level shifter and status sense) is its netlist extracted from its layout, the ladder's well diodes stay a schematic, and only the wires between blocks are estimates. The schematic columns come from the same benches with every block as its schematic. A sampled row gives its 3 sigma range about the mean of 30 samples. The model and logic rows have no transistor netlist of their own to swap, and the model row's schematic column is the model against the schematic clamp. The generator is ``doc/datasheet.py`` (``make datasheet``), which writes this table and the plots below from the run folders. This table's extracted columns and the plots come from the ``.ci/run`` on a clean clone of commit bdca479 (77 min 35 s on 8 cores, SIGNOFF PASS on the core and every leaf, SIGNOFF OPEN on esd_clamp), and its schematic columns from ``make schematic`` on b077ea1, with the leak, powered and powered_hold benches and the core's bias bench run again on the schematics on bdca479 (``signoff sim --schematic``), because their first runs had run out of time beside CI; no circuit, bench or limit changed between the two commits. Some schematic cells read "not measured": make schematic does not run the second-strike bench, and on the schematic netlist three bias runs and the powered run at tt, -20 C, 3.6 V stopped in the operating point with an overflow in a detector resistor's model (listed in the project's pending list), so bias_window, bias_rail and the powered rows have no schematic column. In that run every row is met but the four no-latch rows, which miss by 0.02 to 0.13 nA at ss_cold, -20 C, 1.6 V (see Strike below) and stand in the project's pending list. The stretch rows are aims beyond the specification: gidl_ratio and idle_vs_kit_range are missed.
+Every row of the specification and of the project, over the corners, temperatures, supplies and mismatch samples that the row asks for. The extracted columns come from the sign-off run, in which every drawn leaf (shunt core, detector, driver, hold pair, level shifter and status sense) is its netlist extracted from its layout, the ladder's well diodes stay a schematic, and only the wires between blocks are estimates. The schematic columns come from the same benches with every block as its schematic. A sampled row gives its 3 sigma range about the mean of 30 samples. The model and logic rows have no transistor netlist of their own to swap, and the model row's schematic column is the model against the schematic clamp. The generator is ``doc/datasheet.py`` (``make datasheet``), which writes this table and the plots below from the run folders. This table's extracted columns and the plots come from the ``.ci/run`` on a clean clone of commit 98a6826 (105 min 59 s on 8 cores, SIGNOFF PASS on the core and every leaf, SIGNOFF OPEN on esd_clamp), and its schematic columns from ``make schematic`` on the same commit. That target stops when its whole-clamp command reports a miss, so the core's bias bench on the schematic was run by its own ``signoff sim --schematic`` command. Some schematic cells read "not measured": make schematic does not run the second-strike bench, and on the schematic netlist three bias runs and the powered run at tt, -20 C, 3.6 V stopped in the operating point with an overflow in a detector resistor's model (listed in the project's pending list), so bias_window, bias_rail and the powered rows have no schematic column. In that run every row is met but the four no-latch rows, which miss by 0.02 to 0.13 nA at ss_cold, -20 C, 1.6 V (see Strike below) and stand in the project's pending list. The stretch rows are aims beyond the specification: gidl_ratio and idle_vs_kit_range are missed.
 
 .. include:: datasheet_table.rst
 

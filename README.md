@@ -26,7 +26,7 @@ The patch's coin cell is always in place, so most strikes in the field land on a
 
 ## Results
 
-The tables below are from one run of `.ci/run` on a clean clone of commit b077ea1, made with an empty HOME and a copy of the shared lock beside it (8 cores, 104 min 18 s in all), which builds every layout and runs `signoff run` on `signoff/shunt_core.toml`, on each drawn leaf's own configuration and then on `signoff/esd_clamp.toml`. Every leaf but the schematic-only `ladder_wells` ran as its netlist extracted from its drawn layout; only the wires between leaves are estimated capacitors (signoff's table calls such a run "met on the schematic", since the top itself is not drawn). Every configuration of that run ended SIGNOFF PASS but `esd_clamp`, which met 38 of its 42 row items and missed only the four no-latch rows, by 0.02 to 0.13 nA at ss_cold, -20 C, 1.6 V (the project's rows below). Those four rows are now in `signoff/pending`, and the next run, on bdca479, which changes no circuit, bench or limit, is the green run of this issue: `.ci/run` on a clean clone of it with an empty HOME exited 0 after 77 min 35 s on 8 cores, with SIGNOFF PASS on the core and on every leaf and SIGNOFF OPEN on `esd_clamp`, whose only failures are those four pending rows. Its whole-clamp values are the same as those of the run on b077ea1, value for value (compared by `diff` of the two `values.csv`). "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
+The tables below are from one run of `.ci/run` on a clean clone of commit b077ea1, made with an empty HOME and a copy of the shared lock beside it (8 cores, 104 min 18 s in all), which builds every layout and runs `signoff run` on `signoff/shunt_core.toml`, on each drawn leaf's own configuration and then on `signoff/esd_clamp.toml`. Every leaf but the schematic-only `ladder_wells` ran as its netlist extracted from its drawn layout; only the wires between leaves are estimated capacitors (signoff's table calls such a run "met on the schematic", since the top itself is not drawn). Every configuration of that run ended SIGNOFF PASS but `esd_clamp`, which met 38 of its 42 row items and missed only the four no-latch rows, by 0.02 to 0.13 nA at ss_cold, -20 C, 1.6 V (the project's rows below). Those four rows are now in `signoff/pending`, and the next run, on bdca479, which changes no circuit, bench or limit, is the green run of this issue: `.ci/run` on a clean clone of it with an empty HOME exited 0 after 77 min 35 s on 8 cores, with SIGNOFF PASS on the core and on every leaf and SIGNOFF OPEN on `esd_clamp`, whose only failures are those four pending rows. Its whole-clamp values are the same as those of the run on b077ea1, value for value (compared by `diff` of the two `values.csv`). The datasheet's table comes from a later clean-clone run on 98a6826 (exit 0, 105 min 59 s, the same verdicts), whose every row value in that table equals the one from bdca479. "Worst" is the worst value over the corners, temperatures, supplies and mismatch samples that the row asks for.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -137,11 +137,11 @@ Every leaf but the schematic-only `ladder_wells` is drawn by its own klayout.db 
 | shunt_core | 322.39 x 216.00 | 69,636 | core_bias_window 40 to 60%: 49.39 to 50.58% (3 sigma) | bottom `gate`: a 9 um met1 rail between every two of the four bottom rows, 3.9 Ohm across a row, fed from both ends, far finger about 23 ps; `bias`: 4.0 Ohm end to end, 16 ps fed from both ends |
 | driver | 148.36 x 101.91 | 15,119 | driver_gate_lag at most 3.0 ns into the 400 x 25/2.25 um bottom device: 0.82 (tt), 2.78 (ss_cold), 0.82 (ff_hot) | `gate` to the far finger 0.47 Ohm, 42 ps into 90 pF; `on_n` gate-lane rail 2.5 Ohm |
 | bias_caps | 294.80 x 169.20 | 49,880 | bias_caps_share at least 45%: 48.41% worst (ss_cold, -20 C), 49.27% (3 sigma) | `vdd` spine 1.1 Ohm, `vss` spine 1.4 Ohm end to end, `bias` sheet 0.09 Ohm |
-| level_shift | 10.06 x 40.45 | 407 | inj_release at most 25 ns: 10.9 (tt), 8.4 (ss_cold), 12.4 (ff_hot) | `inj_n` about 17 Ohm against its 500 kOhm pull-up |
-| status_sense | 37.24 x 55.81 | 2,078 | replica_trip_current 40 to 160 mA at the 3.3 V test rail: 84.4 (tt), 99.5 (ss_cold), 74.4 (ff_hot) | `sense` 3.7 Ohm against its 2.1 kOhm load |
-| rc_detect | 46.55 x 68.94 | 3,209 | refire_guard 100 to 1000 ns: 145.6 (tt), 365.8 (ss_cold), 124.5 (ff_hot) | `rc` about 5 Ohm, `det_n` 5.1 Ohm, `vdd` 4.4 Ohm, `vss` 5.8 Ohm end to end |
+| level_shift | 10.17 x 40.56 | 412 | inj_release at most 25 ns: 10.9 (tt), 8.4 (ss_cold), 12.4 (ff_hot) | `inj_n` about 17 Ohm against its 500 kOhm pull-up |
+| status_sense | 37.35 x 55.92 | 2,089 | replica_trip_current 40 to 160 mA at the 3.3 V test rail: 84.4 (tt), 99.5 (ss_cold), 74.4 (ff_hot) | `sense` 3.7 Ohm against its 2.1 kOhm load |
+| rc_detect | 46.66 x 68.99 | 3,219 | refire_guard 100 to 1000 ns: 145.6 (tt), 365.8 (ss_cold), 124.5 (ff_hot) | `rc` about 5 Ohm, `det_n` 5.1 Ohm, `vdd` 4.4 Ohm, `vss` 5.8 Ohm end to end |
 
-These figures come from each block configuration's `signoff run` in the CI run on b077ea1, on the extracted layouts. Extraction is capacitance only, so the resistances in the last column are hand figures, written beside each drawing. The core's gate rails carry labels of the same net at both ends, and the driver feeds both, so an extracted run reads the same node at both ends.
+These figures come from each block configuration's `signoff run` in the clean-clone CI run on 98a6826, on the extracted layouts. Extraction is capacitance only, so the resistances in the last column are hand figures, written beside each drawing. The core's gate rails carry labels of the same net at both ends, and the driver feeds both, so an extracted run reads the same node at both ends.
 
 The core holds the top device as 720 fingers of 25/0.5 um in two rows and the bottom device as 400 fingers of 25/2.25 um in four rows, with tap rows within the latch-up distance along every row and met2 strips sized for 1.3 A. It is 322.39 x 216.0 um, and the hold pair, drawn as 294.8 x 169.2 um (five rows of ten columns of 28 by 28 um MIM units in the order D ABBA ABBA D, 20 above `bias` (A) and 16 below it (B), with both halves' centroids on the middle of the array and dummies tied to `vss`), fits wholly over it on one MIM layer with 4 um clear of each end. The top level that places it there is not drawn yet, and `signoff/pending` lists it. The status sense's replica is a true slice of the stack, an eightieth of it: nine top and five bottom fingers of 25 um with the stack's lengths, with a 2.1 kOhm load that puts the trip near 86 mA.
 
