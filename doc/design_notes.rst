@@ -794,3 +794,17 @@ the top gate is not seen; nothing here makes the 2 us pulse; and nothing
 shows a strike landing while the recharge is on, or the device's own idle
 current. These runs ran on one thread each. Their decks are not kept in the
 tree.
+
+Thick-oxide marker flush with the tap ring
+------------------------------------------
+
+The kit asks for 0.18 um of hvi beyond any diff or tap that it covers
+(hvdifftap.22 in its KLayout deck). In level_shift, rc_detect and
+status_sense the hvi box was drawn on the outer edge of the vss tap ring,
+so the ring had no enclosure on any side. Sign-off did not report it,
+because the kit's KLayout deck ships with its FEOL group switched off, and
+Magic's rules did not flag it either. The fix is ``HVI_OVER`` in
+``layout/sky130.py``: the marker reaches 0.18 um past the ring on every
+side, which adds 0.11 um to each cell each way. A copy of the kit's deck with
+FEOL switched on, run by hand on every drawn leaf of commit fa5c456, reports
+no hvdifftap.22. That run is not part of CI.
